@@ -1,0 +1,129 @@
+# ==============================================================================
+# test_measure.py    code error, word error and array reading
+# ==============================================================================
+import numpy as np
+import pytest
+
+from numeral_sar import measure
+
+GROUPS = {"cin": 63, "c6": 32, "c5": 16, "c4": 8, "c3": 4, "c2": 2, "c1": 1, "cr": 1, "cb": 1,
+          "s4": 8, "s3": 4, "s2": 2, "s1": 1, "cc": 1, "k6": 32, "k5": 16, "k4": 8, "k3": 4, "k2": 2, "k1": 1}
+
+
+def write_array(path, groups, extra=""):
+    lines = [".subckt dac_array top cin_bottom vss"]
+    for name, units in groups.items():
+        for index in range(units):
+            lines.append(f"x{name}_{index} top {name} sky130_fd_pr__cap_mim_m3_1 w=3 l=3")
+    lines += [extra, ".ends dac_array"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Code error
+# ------------------------------------------------------------------------------
+def test_code_error_of_a_straight_line_is_zero():
+    levels = np.linspace(0.0, 1.2, 8)
+    codes = np.round(8 + levels * 840)
+    assert measure.code_error(levels, codes) == pytest.approx(0.0, abs=0.6)
+    assert measure.code_error(levels, 3 * levels + 100) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_code_error_picks_the_worst_in_both_orders():
+    levels = np.arange(5.0)
+    deviation = 0.5 * np.array([3.0, -4.0, 0.0, 0.0, 1.0])
+    codes = 200 * levels + 17 + deviation
+    assert measure.code_error(levels, codes) == pytest.approx(2.0, abs=1e-9)
+    assert measure.code_error(levels[::-1], codes[::-1]) == pytest.approx(2.0, abs=1e-9)
+
+
+def test_code_error_ignores_offset_and_gain():
+    levels = np.arange(5.0)
+    codes = 2.5 * levels - 40 + np.array([0.75, -0.75, -0.75, 0.75, 0.0])
+    expected = np.max(np.abs(codes - np.polyval(np.polyfit(levels, codes, 1), levels)))
+    assert measure.code_error(levels, codes) == pytest.approx(expected, abs=1e-9)
+    assert measure.code_error(levels, 5 * codes) == pytest.approx(5 * expected, abs=1e-9)
+
+
+def test_code_error_refuses_a_single_level():
+    with pytest.raises(measure.MeasurementError):
+        measure.code_error([0.5, 0.5, 0.5], [10, 11, 12])
+
+
+# ------------------------------------------------------------------------------
+# Code files
+# ------------------------------------------------------------------------------
+def test_read_codes(tmp_path):
+    path = tmp_path / "codes.txt"
+    path.write_text("# level code\n0.0 8\n0.6 512\n\n1.2 1016\n")
+    levels, codes = measure.read_codes(path)
+    assert list(codes) == [8, 512, 1016]
+    assert levels[1] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("text", ["0.0 8\n0.6 five\n1.2 1016\n", "0.0 8\n0.6 512 3\n1.2 1016\n",
+                                  "0.0 8\n0.6 1024\n1.2 1016\n", "0.0 8\n", "nan 8\n0.6 512\n1.2 1016\n"])
+def test_read_codes_fails_on_garbled_files(tmp_path, text):
+    path = tmp_path / "codes.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_codes(path)
+
+
+def test_read_codes_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="cannot read"):
+        measure.read_codes(tmp_path / "absent.txt")
+
+
+# ------------------------------------------------------------------------------
+# Array and word error
+# ------------------------------------------------------------------------------
+def test_ideal_array_has_zero_errors(tmp_path):
+    groups, wires = measure.read_array(write_array(tmp_path / "array.sp", GROUPS))
+    errors = measure.expected_errors(groups, wires)
+    assert set(errors) == set(measure.CAPACITOR_NAMES)
+    for value in errors.values():
+        assert value == pytest.approx(0.0, abs=1e-9)
+
+
+def test_unit_errors_have_their_sign_and_size(tmp_path):
+    groups = dict(GROUPS, c6=33, c5=15)
+    errors = measure.expected_errors(*measure.read_array(write_array(tmp_path / "array.sp", groups)))
+    assert errors["c6"] == pytest.approx(32.0, abs=1e-9)
+    assert errors["c5"] == pytest.approx(-16.0, abs=1e-9)
+    assert errors["c4"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_subtop_parasitic_shrinks_every_rest(tmp_path):
+    path = write_array(tmp_path / "array.sp", GROUPS, "cwire_subtop subtop vss 0.2f")
+    errors = measure.expected_errors(*measure.read_array(path))
+    assert errors["c1"] > 0.0
+    assert errors["c1"] == pytest.approx(errors["c6"], abs=1e-9)
+
+
+def test_read_array_fails_without_a_group(tmp_path):
+    groups = dict(GROUPS)
+    del groups["k3"]
+    with pytest.raises(measure.MeasurementError, match="k3"):
+        measure.read_array(write_array(tmp_path / "array.sp", groups))
+
+
+def test_read_array_fails_without_the_subcircuit(tmp_path):
+    path = tmp_path / "array.sp"
+    path.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(measure.MeasurementError, match="dac_array"):
+        measure.read_array(path)
+
+
+def test_word_error_picks_the_worst_in_both_orders():
+    expected = {"c6": 0.0, "c5": 0.5, "cr": -0.25}
+    first = {"c6": 0.25, "c5": -0.25, "cr": -0.25}
+    second = dict(reversed(list(first.items())))
+    assert measure.word_error(first, expected) == pytest.approx(0.75)
+    assert measure.word_error(second, dict(reversed(list(expected.items())))) == pytest.approx(0.75)
+
+
+def test_word_error_fails_on_missing_words():
+    with pytest.raises(measure.MeasurementError):
+        measure.word_error({"c6": 0.0}, {"c6": 0.0, "c5": 0.0})
