@@ -1,0 +1,69 @@
+# ==============================================================================
+# Makefile    numeral-sar build, simulation and tests
+# ==============================================================================
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS  := $(wildcard benches/blocks/*.toml)
+RTL     := rtl/sar_controller.sv rtl/sar_correction.sv
+
+.PHONY: all rtl sim blocks test pytest signoff clean
+
+# ------------------------------------------------------------------------------
+# What the benches need
+# ------------------------------------------------------------------------------
+all: cells/dac_array.sp tests/cases/dac_array_skewed.sp rtl
+
+cells/dac_array.sp: scripts/gen_dac_array.py
+	$(PYTHON) scripts/gen_dac_array.py > $@
+
+tests/cases/dac_array_skewed.sp: scripts/gen_dac_array.py
+	$(PYTHON) scripts/gen_dac_array.py --skewed > $@
+
+rtl: build/rtl/sar_controller.vvp
+
+build/rtl/sar_controller.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Whole converter at typical
+# ------------------------------------------------------------------------------
+sim: all
+	$(SIGNOFF) sim signoff/numeral_sar.toml converter --corner tt
+
+# ------------------------------------------------------------------------------
+# Block benches at typical
+# ------------------------------------------------------------------------------
+blocks: all
+	@status=0; for config in $(BLOCKS); do \
+	  bench=$$(basename $$config .toml); \
+	  $(SIGNOFF) sim $$config $$bench --corner tt || status=1; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off, side by side
+# ------------------------------------------------------------------------------
+test: all
+	@mkdir -p build; \
+	$(MAKE) --no-print-directory pytest > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; signoff_status=$$?; \
+	wait $$tests; tests_status=$$?; \
+	cat build/pytest.log; \
+	test $$signoff_status -eq 0 && test $$tests_status -eq 0
+
+pytest: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@mkdir -p build; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status
+
+clean:
+	rm -rf build
