@@ -137,3 +137,27 @@ def word_error(stored, expected):
     if set(stored) != set(expected):
         raise MeasurementError(f"word_error: words {sorted(stored)} do not match {sorted(expected)}")
     return float(max(abs(stored[name] - expected[name]) for name in expected))
+
+
+# ------------------------------------------------------------------------------
+# Linearity from a uniform ramp
+# ------------------------------------------------------------------------------
+def linearity(codes):
+    """DNL and INL in LSB of every code strictly between the lowest and highest code hit.
+
+    The ramp must step uniformly in input. Each code's width is its count over the
+    mean count of the inner codes, so gain is removed; INL is the running sum of DNL.
+    """
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size < 16:
+        raise MeasurementError("linearity needs a ramp of at least 16 codes")
+    if not np.issubdtype(codes.dtype, np.integer) or codes.min() < 0 or codes.max() >= CODES:
+        raise MeasurementError("linearity needs integer codes from 0 to 1023")
+    lowest, highest = int(codes.min()), int(codes.max())
+    if highest - lowest < 3:
+        raise MeasurementError("linearity needs a ramp over more than three codes")
+
+    counts = np.bincount(codes, minlength=CODES)[lowest + 1:highest].astype(float)
+    dnl = counts / counts.mean() - 1
+    inl = np.cumsum(dnl) - dnl / 2
+    return np.arange(lowest + 1, highest), dnl, inl

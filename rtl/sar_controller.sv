@@ -1,9 +1,10 @@
 // ==============================================================================
-// sar_controller.sv    conversion and start-up estimation sequencer
+// sar_controller.sv    estimation and conversion sequencer
 // ==============================================================================
+`timescale 1ns / 1ps
 
 module sar_controller #(
-    parameter int BIAS_CYCLES = 64
+    parameter int BIAS_CYCLES = 60
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -11,20 +12,18 @@ module sar_controller #(
     input  logic        cal_request,
     input  logic [4:0]  pairs,
     input  logic        cmp,
+    input  logic        ready,
     input  logic [2:0]  word_select,
+    output logic        hold,
     output logic        track,
-    output logic        clamp,
-    output logic        precharge_n,
     output logic        reset,
-    output logic        reset_n,
-    output logic        autozero,
     output logic        strobe,
     output logic [6:1]  main,
     output logic        redundant,
     output logic [4:1]  sub,
     output logic [6:1]  cal,
     output logic [9:0]  data,
-    output logic [10:0] raw,
+    output logic [11:0] raw,
     output logic        valid,
     output logic        cal_done,
     output logic [7:0]  word
@@ -35,11 +34,14 @@ module sar_controller #(
     // ==========================================================================
 
     typedef enum logic [2:0] {
-        IDLE, BIAS, MEASURE, DIVIDE, CONVERT
+        BIAS, MEASURE, DIVIDE, IDLE, CONVERT
     } mode_t;
 
+    localparam logic [10:0] TRACK_CODE = 11'b000000_1_0000;    // CR held at VREF
+    localparam logic [10:0] CR_BIT     = 11'b000000_1_0000;
+
     mode_t       mode;
-    logic [3:0]  step;            // last falling edge taken, cycle index in the sequence
+    logic [3:0]  cycle;           // cycle of the measurement or conversion, set on the falling edge
     logic [6:0]  bias_count;
     logic [2:0]  capacitor;       // 0 = C6 .. 5 = C1, 6 = CR
     logic [4:0]  pair;
@@ -47,85 +49,159 @@ module sar_controller #(
     logic [4:0]  pairs_used;
     logic        cal_pending;
 
-    logic [10:0] code;            // {main6..1, CR, S4..S1}
-    logic [6:1]  cal_code;
-    logic signed [11:0] accumulator;
-
-    logic [7:0]  error_word [0:6];
-    logic [55:0] errors;
-    logic [83:0] corrections;
-    logic [9:0]  corrected;
-
-    logic        hold_negative;   // precharge window opened on a falling edge
-    logic        hold_positive;   // closed on the rising edge after the sampling instant
+    logic [10:0] code;            // b6..b1, r, s4..s1
+    logic        half_trial;      // K2 as the twelfth trial
+    logic [6:1]  search;
     logic        strobe_enable;
-    logic        reset_enable;
+    logic        next_sample;
+    logic        have_raw;
+    logic        arm;
 
-    // Divider
-    logic [11:0] dividend;
-    logic [11:0] quotient;
-    logic [6:0]  remainder;
-    logic [3:0]  divide_count;
-    logic        negative;
+    logic signed [11:0] sum [0:6];
+    logic signed [7:0]  error_word [0:6];
+    logic signed [9:0]  correction [0:6];
+    logic [9:0]         corrected;
 
     // ==========================================================================
-    // Plate masks of the capacitor under measurement
+    // Pairs, clipped to 1..16
+    // ==========================================================================
+
+    logic [4:0] pairs_clipped;
+    assign pairs_clipped = (pairs == 5'd0) ? 5'd1 : (pairs > 5'd16) ? 5'd16 : pairs;
+
+    // ==========================================================================
+    // Plates of the capacitor under measurement
     // ==========================================================================
 
     logic [10:0] mask_c;
     logic [10:0] mask_r;
-    logic [5:0]  kept_count;
 
-    assign mask_c     = 11'b1 << (4'd10 - capacitor);
-    assign mask_r     = (mask_c - 11'd1) & ~11'b00000010000;
-    assign kept_count = {cal_code[6:2], ~cmp};
+    assign mask_c = 11'b1 << (4'd10 - 4'(capacitor));
+    assign mask_r = (mask_c - 11'd1) & ~CR_BIT;
 
     // ==========================================================================
-    // Outputs
+    // Phases and plates
     // ==========================================================================
 
-    assign {main, redundant, sub} = code;
-    assign cal         = cal_code;
-    assign precharge_n = ~(hold_negative & hold_positive);
-    assign autozero    = hold_negative & hold_positive;
-    assign strobe      = clk & strobe_enable;
-    assign reset       = clk & reset_enable;
-    assign reset_n     = ~reset;
+    logic tracking;
+    logic precharge_cycle;
+    logic swapped_cycle;
 
-    always_comb
-        for (int k = 0; k <= 6; k++) errors[8*k +: 8] = error_word[k];
+    // Tracking starts once the latch has resolved the twelfth decision and
+    // ends when ready falls behind the strobe, at the sampling instant.
+    assign tracking        = arm & ready;
+    assign precharge_cycle = (mode == MEASURE) && (cycle == 4'd1);
+    assign swapped_cycle   = (mode == MEASURE) && (cycle >= 4'd2) && (cycle <= 4'd7);
 
-    sar_correction correction (
-        .errors      (errors),
-        .raw         ({code[10:1], ~cmp}),
-        .corrections (corrections),
-        .data        (corrected)
-    );
+    // Each output is assigned once, so zero-delay simulation shows no glitch
+    logic        hold_next, reset_next, track_next;
+    logic [10:0] plates_next;
+    logic [6:1]  cal_next;
 
-    // Error word read port
-    always_comb
-        case (word_select)
-            3'd0:    word = error_word[6];
-            3'd7:    word = {cal_done, 2'b0, pairs_used};
-            default: word = error_word[3'd6 - word_select];
+    always_comb begin
+        hold_next   = 1'b1;
+        reset_next  = 1'b1;
+        track_next  = 1'b0;
+        plates_next = '0;
+        cal_next    = '0;
+
+        case (mode)
+            MEASURE: begin
+                hold_next  = (cycle <= 4'd1) || (cycle == 4'd8);
+                reset_next = (cycle == 4'd0) || (cycle == 4'd8);
+                if (precharge_cycle) begin
+                    plates_next = second ? mask_r : mask_c;
+                    cal_next    = 6'b100000;
+                end else if (swapped_cycle) begin
+                    plates_next = second ? mask_c : mask_r;
+                    cal_next    = search;
+                end
+            end
+
+            CONVERT: begin
+                hold_next  = tracking;
+                reset_next = tracking;
+                track_next = tracking;
+                if (tracking) begin
+                    plates_next = TRACK_CODE;
+                end else begin
+                    plates_next = code;
+                    cal_next    = {4'b0, half_trial, 1'b0};
+                end
+            end
+
+            default: ;
         endcase
+    end
+
+    assign hold  = hold_next;
+    assign reset = reset_next;
+    assign track = track_next;
+    assign {main, redundant, sub} = plates_next;
+    assign cal   = cal_next;
+
+    assign strobe = clk & strobe_enable;
 
     // ==========================================================================
-    // Precharge window, closed on the rising edge that samples
+    // Sampling arm, on the rising edge that strobes the twelfth decision
     // ==========================================================================
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) hold_positive <= 1'b1;
-        else        hold_positive <= !((mode == CONVERT || mode == MEASURE) && step == 4'd0);
+        if (!rst_n) arm <= 1'b0;
+        else        arm <= (mode == CONVERT) && (cycle == 4'd11) && next_sample;
+
+    // ==========================================================================
+    // Divider for the words, one quotient bit a cycle
+    // ==========================================================================
+
+    // Rounds a/b to the nearest integer with ties toward zero, as
+    // floor((2|a| + b - 1) / 2b) with the sign of a.
+    logic [3:0]          job;
+    logic [3:0]          divide_step;
+    logic [11:0]         numerator;
+    logic [7:0]          denominator;
+    logic [7:0]          remainder;
+    logic [11:0]         quotient;
+    logic                negative;
+    logic signed [12:0]  dividend;
+    logic [7:0]          divisor;
+    logic signed [11:0]  chain;
+
+    always_comb begin
+        dividend = '0;
+        divisor  = {1'b0, pairs_used, 2'b0};
+        if (job <= 4'd6) begin
+            dividend = 13'(sum[job[2:0]]) - 13'({pairs_used, 3'b0});
+            divisor  = {2'b0, pairs_used, 1'b0};
+        end else if (job == 4'd7) begin
+            dividend = 13'(sum[6]) - 13'({pairs_used, 3'b0});
+        end else begin
+            dividend = 13'(sum[3'(13 - job)]) - 13'(sum[6]);
+        end
+    end
+
+    logic [12:0] magnitude;
+    logic [8:0]  trial;
+    logic signed [12:0] rounded;
+
+    assign magnitude = dividend[12] ? 13'(-dividend) : 13'(dividend);
+    assign trial     = {remainder, numerator[11]} - {1'b0, denominator};
+    assign rounded   = negative ? -$signed({1'b0, quotient}) : $signed({1'b0, quotient});
+
+    logic signed [12:0] chained;
+    assign chained = rounded + 13'(correction[6]) + 13'(chain);
 
     // ==========================================================================
     // Sequencer, every change on the falling edge
     // ==========================================================================
 
+    logic [5:0] kept;
+    assign kept = {search[6:2], ~cmp};
+
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             mode          <= BIAS;
-            step          <= '0;
+            cycle         <= '0;
             bias_count    <= '0;
             capacitor     <= '0;
             pair          <= '0;
@@ -133,195 +209,184 @@ module sar_controller #(
             pairs_used    <= 5'd1;
             cal_pending   <= 1'b0;
             code          <= '0;
-            cal_code      <= '0;
-            accumulator   <= '0;
-            track         <= 1'b0;
-            clamp         <= 1'b1;
-            hold_negative <= 1'b0;
+            half_trial    <= 1'b0;
+            search        <= '0;
             strobe_enable <= 1'b0;
-            reset_enable  <= 1'b0;
+            next_sample   <= 1'b0;
+            have_raw      <= 1'b0;
             data          <= '0;
             raw           <= '0;
             valid         <= 1'b0;
             cal_done      <= 1'b0;
-            dividend      <= '0;
-            quotient      <= '0;
+            job           <= '0;
+            divide_step   <= '0;
+            numerator     <= '0;
+            denominator   <= '0;
             remainder     <= '0;
-            divide_count  <= '0;
+            quotient      <= '0;
             negative      <= 1'b0;
-            for (int k = 0; k <= 6; k++) error_word[k] <= '0;
+            chain         <= '0;
+            for (int k = 0; k <= 6; k++) begin
+                sum[k]        <= '0;
+                error_word[k] <= '0;
+                correction[k] <= '0;
+            end
         end else begin
             valid <= 1'b0;
-            if (cal_request) cal_pending <= 1'b1;
+            if (cal_request && (mode == IDLE || mode == CONVERT)) cal_pending <= 1'b1;
 
             case (mode)
 
-                // ------------------------------------------------------------
-                IDLE: begin
-                    if (cal_request || cal_pending) begin
-                        mode          <= BIAS;
-                        bias_count    <= 7'(BIAS_CYCLES);
-                        cal_pending   <= 1'b0;
-                        cal_done      <= 1'b0;
-                    end else if (start) begin
-                        mode          <= CONVERT;
-                        step          <= 4'd0;
-                        track         <= 1'b1;
-                        clamp         <= 1'b0;
-                        code          <= 11'b00000010000;
-                        hold_negative <= 1'b1;
-                        reset_enable  <= 1'b1;
-                    end
-                end
-
-                // ------------------------------------------------------------
+                // --------------------------------------------------------------
                 BIAS: begin
-                    cal_pending <= 1'b0;
-                    cal_done    <= 1'b0;
                     if (bias_count < 7'(BIAS_CYCLES - 1)) begin
                         bias_count <= bias_count + 7'd1;
                     end else begin
-                        // Enter as if a write cycle had just ended
-                        mode          <= MEASURE;
-                        step          <= 4'd8;
-                        capacitor     <= '0;
-                        pair          <= '0;
-                        second        <= 1'b0;
-                        accumulator   <= '0;
-                        pairs_used    <= (pairs == 5'd0) ? 5'd1 : (pairs > 5'd16) ? 5'd16 : pairs;
-                        code          <= '0;
-                        cal_code      <= '0;
-                        hold_negative <= 1'b1;
-                        reset_enable  <= 1'b1;
+                        mode        <= MEASURE;
+                        cycle       <= 4'd0;
+                        capacitor   <= '0;
+                        pair        <= '0;
+                        second      <= 1'b0;
+                        pairs_used  <= pairs_clipped;
+                        cal_pending <= 1'b0;
+                        for (int k = 0; k <= 6; k++) sum[k] <= '0;
                     end
                 end
 
-                // ------------------------------------------------------------
+                // --------------------------------------------------------------
                 MEASURE: begin
-                    step <= (step == 4'd8) ? 4'd0 : step + 4'd1;
-                    case (step)
-                        4'd8: begin
-                            // Resets open, precharged plates rise
-                            reset_enable <= 1'b0;
-                            code         <= second ? mask_r : mask_c;
-                            cal_code     <= 6'b100000;
-                        end
-                        4'd0: begin
-                            // Redistribution with the 8 LSB pedestal
-                            hold_negative <= 1'b0;
-                            code          <= second ? mask_c : mask_r;
-                            cal_code      <= '0;
-                        end
+                    cycle <= (cycle == 4'd8) ? 4'd0 : cycle + 4'd1;
+                    case (cycle)
                         4'd1: begin
-                            cal_code      <= 6'b100000;
+                            search        <= 6'b100000;
                             strobe_enable <= 1'b1;
                         end
                         4'd2, 4'd3, 4'd4, 4'd5, 4'd6: begin
-                            cal_code[4'd8 - step]  <= ~cmp;
-                            cal_code[4'd7 - step]  <= 1'b1;
+                            search[4'd8 - cycle] <= ~cmp;
+                            search[4'd7 - cycle] <= 1'b1;
                         end
-                        default: begin
-                            // Write cycle
+                        4'd7: begin
                             strobe_enable <= 1'b0;
-                            code          <= '0;
-                            cal_code      <= '0;
-                            hold_negative <= 1'b1;
-                            reset_enable  <= 1'b1;
-                            if (second) accumulator <= accumulator - 12'(kept_count);
-                            else        accumulator <= accumulator + 12'(kept_count);
+                            search        <= '0;
+                            if (second) sum[capacitor] <= sum[capacitor] - 12'(kept);
+                            else        sum[capacitor] <= sum[capacitor] + 12'(kept);
                             second <= !second;
                             if (second) begin
                                 if (pair == pairs_used - 5'd1) begin
-                                    mode <= DIVIDE;
-                                    divide_count <= '0;
+                                    pair <= '0;
+                                    if (capacitor == 3'd6) begin
+                                        mode        <= DIVIDE;
+                                        job         <= '0;
+                                        divide_step <= '0;
+                                        chain       <= '0;
+                                    end else begin
+                                        capacitor <= capacitor + 3'd1;
+                                    end
                                 end else begin
                                     pair <= pair + 5'd1;
                                 end
                             end
                         end
+                        default: ;
                     endcase
                 end
 
-                // ------------------------------------------------------------
-                // e = round((sum - 8P) / 2P), ties toward zero, as |x| rounded
-                // by a restoring divide of 2|x| + 2P - 1 by 4P
+                // --------------------------------------------------------------
                 DIVIDE: begin
-                    if (divide_count == 4'd0) begin
-                        logic signed [12:0] offset;
-                        logic [12:0]        magnitude;
-                        offset    = 13'(accumulator) - 13'({pairs_used, 3'b0});
-                        magnitude = offset[12] ? 13'(-offset) : 13'(offset);
-                        negative  <= offset[12];
-                        dividend  <= 12'((magnitude << 1) + 13'({pairs_used, 1'b0}) - 13'd1);
-                        quotient  <= '0;
-                        remainder <= '0;
-                        divide_count <= 4'd1;
-                    end else if (divide_count <= 4'd12) begin
-                        logic [7:0] trial;
-                        trial = {remainder, dividend[11]} - {1'b0, pairs_used, 2'b0};
-                        if (!trial[7]) begin
-                            remainder <= trial[6:0];
+                    if (divide_step == 4'd0) begin
+                        negative    <= dividend[12];
+                        numerator   <= 12'((magnitude << 1) + 13'(divisor) - 13'd1);
+                        denominator <= divisor << 1;
+                        remainder   <= '0;
+                        quotient    <= '0;
+                        divide_step <= 4'd1;
+                    end else if (divide_step <= 4'd12) begin
+                        if (!trial[8]) begin
+                            remainder <= trial[7:0];
                             quotient  <= {quotient[10:0], 1'b1};
                         end else begin
-                            remainder <= {remainder[5:0], dividend[11]};
+                            remainder <= {remainder[6:0], numerator[11]};
                             quotient  <= {quotient[10:0], 1'b0};
                         end
-                        dividend     <= dividend << 1;
-                        divide_count <= divide_count + 4'd1;
+                        numerator   <= numerator << 1;
+                        divide_step <= divide_step + 4'd1;
                     end else begin
-                        // Store saturated, then go on to the next capacitor
-                        if (negative)
-                            error_word[capacitor] <= (quotient > 12'd128) ? 8'h80 : 8'(-quotient);
-                        else
-                            error_word[capacitor] <= (quotient > 12'd127) ? 8'h7f : quotient[7:0];
-                        accumulator <= '0;
-                        pair        <= '0;
-                        if (capacitor == 3'd6) begin
-                            mode          <= IDLE;
-                            cal_done      <= 1'b1;
-                            hold_negative <= 1'b0;
-                            reset_enable  <= 1'b0;
+                        divide_step <= '0;
+                        job         <= job + 4'd1;
+                        if (job <= 4'd6) begin
+                            error_word[job[2:0]] <= (rounded > 13'sd127)  ? 8'sd127 :
+                                                    (rounded < -13'sd128) ? -8'sd128 : 8'(rounded);
+                        end else if (job == 4'd7) begin
+                            correction[6] <= 10'(rounded);
+                            chain         <= '0;
                         end else begin
-                            mode      <= MEASURE;
-                            step      <= 4'd8;
-                            capacitor <= capacitor + 3'd1;
+                            // C1 first: each main word rides on CR's and on every word below it
+                            correction[3'(13 - job)] <= 10'(chained);
+                            chain <= chain + 12'(chained);
+                        end
+                        if (job == 4'd13) begin
+                            mode     <= IDLE;
+                            cal_done <= 1'b1;
                         end
                     end
                 end
 
-                // ------------------------------------------------------------
+                // --------------------------------------------------------------
+                IDLE: begin
+                    if (cal_pending) begin
+                        mode        <= MEASURE;
+                        cycle       <= 4'd0;
+                        capacitor   <= '0;
+                        pair        <= '0;
+                        second      <= 1'b0;
+                        pairs_used  <= pairs_clipped;
+                        cal_pending <= 1'b0;
+                        cal_done    <= 1'b0;
+                        for (int k = 0; k <= 6; k++) sum[k] <= '0;
+                    end else if (start) begin
+                        // The first strobe only provides the ready that opens tracking
+                        mode          <= CONVERT;
+                        cycle         <= 4'd11;
+                        next_sample   <= 1'b1;
+                        have_raw      <= 1'b0;
+                        strobe_enable <= 1'b1;
+                        code          <= '0;
+                        half_trial    <= 1'b0;
+                    end
+                end
+
+                // --------------------------------------------------------------
                 CONVERT: begin
-                    step <= (step == 4'd11) ? 4'd0 : step + 4'd1;
-                    case (step)
-                        4'd0: begin
-                            // Sampler opens, then the clamp; C6 trial
-                            track         <= 1'b0;
-                            clamp         <= 1'b1;
-                            hold_negative <= 1'b0;
-                            reset_enable  <= 1'b0;
-                            strobe_enable <= 1'b1;
-                            code          <= 11'b10000000000;
-                        end
+                    case (cycle)
                         4'd11: begin
-                            // Last decision, then track again or stop
-                            raw           <= {code[10:1], ~cmp};
-                            data          <= corrected;
-                            valid         <= 1'b1;
-                            strobe_enable <= 1'b0;
-                            if (start && !cal_pending && !cal_request) begin
-                                track         <= 1'b1;
-                                clamp         <= 1'b0;
-                                code          <= 11'b00000010000;
-                                hold_negative <= 1'b1;
-                                reset_enable  <= 1'b1;
+                            // Twelfth decision of the last conversion, then the sampling instant
+                            if (have_raw) begin
+                                raw   <= {code, ~cmp};
+                                data  <= corrected;
+                                valid <= 1'b1;
+                            end
+                            half_trial <= 1'b0;
+                            if (next_sample) begin
+                                cycle    <= 4'd0;
+                                code     <= 11'b1 << 10;
+                                have_raw <= 1'b1;
                             end else begin
-                                mode <= IDLE;
-                                code <= '0;
+                                mode          <= IDLE;
+                                strobe_enable <= 1'b0;
+                                code          <= '0;
+                                have_raw      <= 1'b0;
                             end
                         end
+                        4'd10: begin
+                            code[0]     <= ~cmp;
+                            half_trial  <= 1'b1;
+                            cycle       <= 4'd11;
+                            next_sample <= start && !cal_pending && !cal_request;
+                        end
                         default: begin
-                            code[4'd11 - step] <= ~cmp;
-                            code[4'd10 - step] <= 1'b1;
+                            code[4'd10 - cycle] <= ~cmp;
+                            code[4'd9 - cycle]  <= 1'b1;
+                            cycle               <= cycle + 4'd1;
                         end
                     endcase
                 end
@@ -330,5 +395,26 @@ module sar_controller #(
             endcase
         end
     end
+
+    // ==========================================================================
+    // Final adder
+    // ==========================================================================
+
+    sar_correction correction_adder (
+        .raw        ({code, ~cmp}),
+        .correction ({correction[6], correction[5], correction[4], correction[3],
+                      correction[2], correction[1], correction[0]}),
+        .data       (corrected)
+    );
+
+    // ==========================================================================
+    // Error word read port
+    // ==========================================================================
+
+    always_comb
+        case (word_select)
+            3'd7:    word = {cal_done, 2'b0, pairs_used};
+            default: word = error_word[word_select];
+        endcase
 
 endmodule

@@ -127,3 +127,47 @@ def test_word_error_picks_the_worst_in_both_orders():
 def test_word_error_fails_on_missing_words():
     with pytest.raises(measure.MeasurementError):
         measure.word_error({"c6": 0.0}, {"c6": 0.0, "c5": 0.0})
+
+
+# ------------------------------------------------------------------------------
+# Linearity
+# ------------------------------------------------------------------------------
+def quantizer(step, widths=None):
+    """Codes of a ramp through a quantizer whose code k is widths[k] LSB wide."""
+    widths = np.ones(64) if widths is None else widths
+    edges = np.concatenate([[0.0], np.cumsum(widths)])
+    ramp = np.arange(0.0, edges[-1], step)
+    return np.searchsorted(edges, ramp, side="right") - 1
+
+
+def test_ideal_quantizer_has_no_dnl():
+    codes, dnl, inl = measure.linearity(quantizer(1 / 64))
+    assert codes[0] == 1 and codes[-1] == 62
+    assert np.max(np.abs(dnl)) == pytest.approx(0.0, abs=1e-9)
+    assert np.max(np.abs(inl)) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("error", [+0.5, -0.5])
+def test_one_capacitor_error_shows_its_sign_and_size(error):
+    widths = np.ones(64)
+    widths[32] += error
+    widths[31] -= error
+    codes, dnl, inl = measure.linearity(quantizer(1 / 64, widths))
+    assert dnl[codes == 32][0] == pytest.approx(error, abs=0.02)
+    assert dnl[codes == 31][0] == pytest.approx(-error, abs=0.02)
+    assert inl[codes == 32][0] == pytest.approx(error / 2 - error, abs=0.03)
+
+
+def test_missing_code_reads_minus_one():
+    widths = np.ones(64)
+    widths[20] = 0.0
+    widths[21] = 2.0
+    codes, dnl, _ = measure.linearity(quantizer(1 / 16, widths))
+    assert dnl[codes == 20][0] == pytest.approx(-1.0, abs=1e-9)
+    assert dnl[codes == 21][0] == pytest.approx(1.0, abs=0.01)
+
+
+@pytest.mark.parametrize("codes", [[1, 2, 3], np.full(40, 5), np.array([1.5] * 40), np.arange(40) - 3])
+def test_linearity_refuses_bad_ramps(codes):
+    with pytest.raises(measure.MeasurementError):
+        measure.linearity(np.asarray(codes))
