@@ -2,6 +2,8 @@
 # measure.py    code error, word error and array capacitances
 # ==============================================================================
 import re
+import subprocess
+from pathlib import Path
 
 import numpy as np
 from scipy import stats
@@ -65,67 +67,79 @@ def code_error(levels, codes):
 
 
 # ------------------------------------------------------------------------------
-# Array capacitances from a netlist
+# Plate weights of the array under test
 # ------------------------------------------------------------------------------
-UNIT = re.compile(r"^x(cin|c6|c5|c4|c3|c2|c1|cr|cb|s4|s3|s2|s1|cc|k6|k5|k4|k3|k2|k1)_\d+\s+(\S+)\s+(\S+)\s+"
-                  r"sky130_fd_pr__cap_mim_m3_1\s+(.*)$", re.IGNORECASE)
-PARAMETER = re.compile(r"(\w+)\s*=\s*([0-9.eE+-]+)")
-WIRE = re.compile(r"^c(\w+)\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)([fpn]?)\s*$", re.IGNORECASE)
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
-# nominal kit figures, so that wire estimates in farads weigh right against the units
-MIM_FARAD_PER_UM2 = 2e-15
-MIM_GROWTH_UM     = 0.15
+PLATES = ("main6", "main5", "main4", "main3", "main2", "main1", "redundant",
+          "sub4", "sub3", "sub2", "sub1", "cal6", "cal5", "cal4", "cal3", "cal2", "cal1")
+ARRAY_PORTS = ("top cin_bottom main6 main5 main4 main3 main2 main1 redundant "
+               "subtop sub4 sub3 sub2 sub1 caltop cal6 cal5 cal4 cal3 cal2 cal1 vss")
+STEP_NS = 20
 
 
-def read_array(path):
-    """Sum the MIM units of dac_array by group, and its wire estimates by node, in farads."""
+def weights_deck(header, netlist):
+    """ngspice deck that steps each plate by 1 V in turn with TOP, SUBTOP and CALTOP floating."""
+    lines = ["* plate weights of dac_array", f".include {header}", f".include {netlist}",
+             f"xarray {ARRAY_PORTS.replace('vss', '0')} dac_array",
+             "vcin cin_bottom 0 0",
+             "rtop top 0 1e15", "rsubtop subtop 0 1e15", "rcaltop caltop 0 1e15"]
+    for index, plate in enumerate(PLATES):
+        edge = (index + 1) * STEP_NS
+        lines.append(f"v{plate} {plate} 0 pwl(0 0 {edge}n 0 {edge + 0.1}n 1)")
+    lines += [".control", f"tran 0.1n {(len(PLATES) + 1) * STEP_NS}n uic"]
+    for index, plate in enumerate(PLATES):
+        edge = (index + 1) * STEP_NS
+        lines.append(f"meas tran before_{plate} find v(top) at={edge - 1}n")
+        lines.append(f"meas tran after_{plate} find v(top) at={edge + STEP_NS - 1}n")
+        lines.append(f"let weight_{plate} = after_{plate} - before_{plate}")
+        lines.append(f'echo "weight_{plate} = $&weight_{plate}"')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def plate_weights(header, netlist, folder, ngspice="ngspice"):
+    """Change of TOP for a 1 V step of each plate, from a run of the netlist under test."""
+    folder = Path(folder)
+    deck = folder / "weights.sp"
+    deck.write_text(weights_deck(header, netlist))
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read netlist ({error.strerror})") from None
+        result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, capture_output=True,
+                                text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise MeasurementError(f"plate weight run failed: {error}") from None
+    (folder / "weights.log").write_text(result.stdout + result.stderr)
 
-    body = re.search(r"^\.subckt\s+dac_array\b(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if body is None:
-        raise MeasurementError(f"{path}: no dac_array subcircuit")
+    weights = {}
+    for line in result.stdout.splitlines():
+        match = re.match(r"^weight_(\w+) = ([-+0-9.eE]+)$", line.strip())
+        if match:
+            weights[match.group(1)] = float(match.group(2))
+    missing = [plate for plate in PLATES if plate not in weights]
+    if result.returncode != 0 or missing:
+        raise MeasurementError(f"plate weight run gave no weight for {', '.join(missing) or 'some plates'}; "
+                               f"see {folder / 'weights.log'}")
+    if min(weights.values()) <= 0:
+        raise MeasurementError("plate weight run gave a weight that is not positive")
+    return weights
 
-    groups, wires = {}, {}
-    for line in body.group(1).replace("\n+", " ").splitlines():
-        line = line.split("$", 1)[0].strip()
-        unit = UNIT.match(line)
-        if unit:
-            values = {key.lower(): float(value) for key, value in PARAMETER.findall(unit.group(4))}
-            if "w" not in values or "l" not in values:
-                raise MeasurementError(f"{path}: MIM unit without w and l: {line!r}")
-            area = (values["w"] + MIM_GROWTH_UM) * (values["l"] + MIM_GROWTH_UM)
-            groups[unit.group(1).lower()] = groups.get(unit.group(1).lower(), 0.0) + area * MIM_FARAD_PER_UM2
-            continue
-        wire = WIRE.match(line)
-        if wire:
-            node = wire.group(2).lower() if wire.group(3).lower() in ("vss", "0") else wire.group(3).lower()
-            wires[node] = wires.get(node, 0.0) + float(wire.group(4)) * SCALE[wire.group(5).lower()]
 
-    missing = [name for name in ("cin", "c6", "c5", "c4", "c3", "c2", "c1", "cr", "cb", "s4", "s3", "s2", "s1",
-                                 "cc", "k6", "k5", "k4", "k3", "k2", "k1") if name not in groups]
+def expected_errors(weights):
+    """Error word of each main capacitor and CR against its rest, less the nominal 1 LSB.
+
+    One LSB is four cal DAC steps, the step being the mean of the whole cal DAC.
+    """
+    missing = [plate for plate in PLATES if plate not in weights]
     if missing:
-        raise MeasurementError(f"{path}: dac_array lacks the groups {', '.join(missing)}")
-    return groups, wires
+        raise MeasurementError(f"expected_errors lacks the plates {', '.join(missing)}")
+    step = sum(weights[f"cal{index}"] for index in range(1, 7)) / 63
+    lsb = 4 * step
+    mains = [weights[f"main{index}"] for index in range(6, 0, -1)]
+    sub = sum(weights[f"sub{index}"] for index in range(1, 5))
 
-
-def expected_errors(groups, wires):
-    """Error of each main capacitor and CR against its rest, less the nominal 1 LSB, in LSB."""
-    sub = groups["s4"] + groups["s3"] + groups["s2"] + groups["s1"]
-    sub_at_top = groups["cb"] * sub / (groups["cb"] + sub + wires.get("subtop", 0.0))
-    cal = sum(groups[f"k{i}"] for i in range(1, 7))
-    quarter = groups["cc"] * groups["k1"] / (groups["cc"] + cal + wires.get("caltop", 0.0))
-    lsb = 4 * quarter
-
-    mains = [groups[f"c{i}"] for i in (6, 5, 4, 3, 2, 1)]
     errors = {}
-    for index, name in enumerate(CAPACITOR_NAMES[:6]):
-        rest = sum(mains[index + 1:]) + sub_at_top
-        errors[name] = (mains[index] - rest) / lsb - 1
-    errors["cr"] = (groups["cr"] - sub_at_top) / lsb - 1
+    for position, name in enumerate(CAPACITOR_NAMES[:6]):
+        rest = sum(mains[position + 1:]) + sub
+        errors[name] = (mains[position] - rest) / lsb - 1
+    errors["cr"] = (weights["redundant"] - sub) / lsb - 1
     return errors
 
 

@@ -1,22 +1,26 @@
 # ==============================================================================
 # test_measure.py    code error, word error and array reading
 # ==============================================================================
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from numeral_sar import measure
+from numeral_sar import measure, reference
 
-GROUPS = {"cin": 63, "c6": 32, "c5": 16, "c4": 8, "c3": 4, "c2": 2, "c1": 1, "cr": 1, "cb": 1,
-          "s4": 8, "s3": 4, "s2": 2, "s1": 1, "cc": 1, "k6": 32, "k5": 16, "k4": 8, "k3": 4, "k2": 2, "k1": 1}
+ROOT = Path(__file__).resolve().parents[1]
+FAKE_MIM = """.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 w=1 l=1
+cunit c0 c1 {2e-15 * (w + 0.15) * (l + 0.15)}
+.ends
+"""
 
 
-def write_array(path, groups, extra=""):
-    lines = [".subckt dac_array top cin_bottom vss"]
-    for name, units in groups.items():
-        for index in range(units):
-            lines.append(f"x{name}_{index} top {name} sky130_fd_pr__cap_mim_m3_1 w=3 l=3")
-    lines += [extra, ".ends dac_array"]
-    path.write_text("\n".join(lines) + "\n")
+def array_netlist(path, skewed):
+    command = [sys.executable, str(ROOT / "scripts/gen_dac_array.py")] + (["--skewed"] if skewed else [])
+    array = subprocess.run(command, check=True, capture_output=True, text=True).stdout
+    path.write_text(FAKE_MIM + array)
     return path
 
 
@@ -79,41 +83,54 @@ def test_read_codes_fails_on_a_missing_file(tmp_path):
 # ------------------------------------------------------------------------------
 # Array and word error
 # ------------------------------------------------------------------------------
-def test_ideal_array_has_zero_errors(tmp_path):
-    groups, wires = measure.read_array(write_array(tmp_path / "array.sp", GROUPS))
-    errors = measure.expected_errors(groups, wires)
+def test_nominal_weights_give_zero_errors_and_small_cr():
+    errors = measure.expected_errors(reference.NOMINAL)
     assert set(errors) == set(measure.CAPACITOR_NAMES)
-    for value in errors.values():
-        assert value == pytest.approx(0.0, abs=1e-9)
+    for name in measure.CAPACITOR_NAMES[:6]:
+        assert errors[name] == pytest.approx(0.0, abs=1e-9)
+    assert errors["cr"] == pytest.approx(-1.0, abs=1e-9)
 
 
-def test_unit_errors_have_their_sign_and_size(tmp_path):
-    groups = dict(GROUPS, c6=33, c5=15)
-    errors = measure.expected_errors(*measure.read_array(write_array(tmp_path / "array.sp", groups)))
-    assert errors["c6"] == pytest.approx(32.0, abs=1e-9)
-    assert errors["c5"] == pytest.approx(-16.0, abs=1e-9)
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_known_skew_gives_its_sign_and_size(sign):
+    weight = reference.weights(main6=sign * 3.0, main5=-sign * 1.5, redundant=sign * 0.75)
+    errors = measure.expected_errors(weight)
+    assert errors["c6"] == pytest.approx(sign * 4.5, abs=1e-9)
+    assert errors["c5"] == pytest.approx(-sign * 1.5, abs=1e-9)
     assert errors["c4"] == pytest.approx(0.0, abs=1e-9)
+    assert errors["cr"] == pytest.approx(sign * 0.75 - 1, abs=1e-9)
 
 
-def test_subtop_parasitic_shrinks_every_rest(tmp_path):
-    path = write_array(tmp_path / "array.sp", GROUPS, "cwire_subtop subtop vss 0.2f")
-    errors = measure.expected_errors(*measure.read_array(path))
-    assert errors["c1"] > 0.0
-    assert errors["c1"] == pytest.approx(errors["c6"], abs=1e-9)
+def test_expected_errors_refuse_missing_plates():
+    weight = dict(reference.NOMINAL)
+    del weight["cal3"]
+    with pytest.raises(measure.MeasurementError, match="cal3"):
+        measure.expected_errors(weight)
 
 
-def test_read_array_fails_without_a_group(tmp_path):
-    groups = dict(GROUPS)
-    del groups["k3"]
-    with pytest.raises(measure.MeasurementError, match="k3"):
-        measure.read_array(write_array(tmp_path / "array.sp", groups))
+@pytest.mark.parametrize("skewed", [False, True])
+def test_plate_weights_from_a_run_of_the_array(tmp_path, skewed):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    netlist = array_netlist(tmp_path / "cells.spice", skewed)
+    weights = measure.plate_weights(header, netlist, tmp_path)
+    errors = measure.expected_errors(weights)
+    assert errors["cr"] == pytest.approx(-5.0 if skewed else -1.0, abs=0.15)
+    if skewed:
+        expected = {"c6": 4.5, "c5": 4.5, "c4": 2.0, "c3": -6.0, "c2": -2.0, "c1": 2.0}
+    else:
+        expected = dict.fromkeys(measure.CAPACITOR_NAMES[:6], 0.0)
+    for name, value in expected.items():
+        assert errors[name] == pytest.approx(value, abs=0.15), name
 
 
-def test_read_array_fails_without_the_subcircuit(tmp_path):
-    path = tmp_path / "array.sp"
-    path.write_text(".subckt other a b\n.ends\n")
-    with pytest.raises(measure.MeasurementError, match="dac_array"):
-        measure.read_array(path)
+def test_plate_weights_fail_without_the_array(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.plate_weights(header, netlist, tmp_path)
 
 
 def test_word_error_picks_the_worst_in_both_orders():
