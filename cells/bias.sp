@@ -11,16 +11,19 @@ xmp1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 xmp2 nbias pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ matched to xmp1
 xmn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ unit device, tails copy its W/L
 xmn2 pgate nbias source vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4x xmn1: sets gm with rsource
-xrsource source vss vss sky130_fd_pr__res_high_po_0p35 l=30                                 $ about 27 kOhm: 2 uA per branch
+xrsource source vss vss sky130_fd_pr__res_high_po_0p35 l=36                                 $ about 37 kOhm: 2.0 uA branch at tt, from simulation
 
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* The weak PMOS pulls kick high while no bias current flows, so xmns2 sinks
-* current from pgate. Once nbias rises, xmns1 overpowers it and kick falls.
-xmps  kick  vss   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ long: under 0.3 uA when bias is up
-xmns1 kick  nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58     $ copy of xmn1: 2 uA pull-down
-xmns2 pgate kick  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ start-up current injector
+* The pull-up stack lifts kick while no bias current flows, so xmns2 sinks
+* current from pgate. Once nbias rises, xmns1 holds kick near vss.
+* The stack's gates sit on nbias, not vss: fully on from the zero state, it
+* fades to a leak of a few hundred nA at most once the bias is up.
+xmps0 stack nbias vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, long
+xmps1 kick  nbias stack vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ second in stack: halves the leak
+xmns1 kick  nbias vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ copy of xmn1: ten times the leak
+xmns2 pgate kick  vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ start-up current injector
 
 * ------------------------------------------------------------------------------
 * Wire estimates
