@@ -1,0 +1,11 @@
+* ==============================================================================
+* comparator.sp    preamplifier, latch and bias
+* ==============================================================================
+
+.subckt comparator top vref autozero short strobe cmp cmp_n ready vdd vss
+
+xbias    nbias vdd vss bias
+xpreamp  top vref outp outn autozero short nbias vdd vss preamp
+xlatch   outp outn strobe cmp cmp_n ready vdd vss latch
+
+.ends comparator

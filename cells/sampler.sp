@@ -1,0 +1,91 @@
+* ==============================================================================
+* sampler.sp    bootstrapped input switch and bottom-plate clamp
+* ==============================================================================
+
+.subckt sampler vin bottom track clamp vdd vss
+
+* ------------------------------------------------------------------------------
+* Track inverse
+* ------------------------------------------------------------------------------
+xtrack_p track_n track vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ drives four small gates
+xtrack_n track_n track vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half of xtrack_p
+
+* ------------------------------------------------------------------------------
+* Release delay
+* ------------------------------------------------------------------------------
+* discharge is a slow copy of track_n. It keeps boost_bottom grounded for
+* a while after track rises, while the gate takes its first charge from
+* boost_top: released at once, boost_bottom floats and is dragged 0.4 V below
+* ground. It grounds boost_bottom again only once the gate is down: grounded
+* at once, boost_bottom pulls vin down through xinput and leaves the gate
+* more than VDD above the p-well.
+xrelease_p      discharge track release_high vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate: little kick from track
+xrelease_p_slow release_high vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42          $ long: sets the delay, 1 ns at ff_hot
+xrelease_n      discharge track release_low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ small gate: little kick from track
+xrelease_n_slow release_low vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42           $ long: sets the delay, 0.6 ns at ff_hot
+
+* ------------------------------------------------------------------------------
+* Bootstrap capacitor and its charging
+* ------------------------------------------------------------------------------
+* The capm plate goes on boost_top so that the met3 plate's substrate
+* capacitance sits on the driven node and does not dilute the boost.
+xboost_cap   boost_top boost_bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10                                     $ about 200 fF: 8x the boosted node, gate drive near 0.9 VDD
+xcharge_low  boost_bottom discharge vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ holds boost_bottom near ground while the gate charges; long for leakage
+
+* Use HVT for xcharge_high: for inputs near ground the boosted gate sits
+* below VDD and leaves it a little forward drive, and a plain device adds
+* about 20 nA of leakage into vin at ff_hot. Keep it strong: at turn-off it
+* pulls boost_top down behind the falling gate, and a weaker one left xboost
+* with 2.15 V from source to drain at ff_hot.
+xcharge_high boost_top gate vdd boost_top sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast enough for turn-off; n-well on boost_top
+
+* ------------------------------------------------------------------------------
+* Gate boost
+* ------------------------------------------------------------------------------
+* pgate follows boost_bottom through a transmission gate while tracking, so
+* xboost sees VDD from gate to source for any input. No device on the
+* boosted gate holds pgate down, so pgate returns to VDD as soon as track
+* falls.
+xboost      gate pgate boost_top boost_top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ slow enough that boost_bottom dips only 45 mV at ff_hot
+xpgate_high pgate track vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58           $ small node, small device
+xpgate_n    pgate track boost_bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ passes the low inputs
+xpgate_p    pgate track_n boost_bottom vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ passes the high inputs
+
+* ------------------------------------------------------------------------------
+* Gate pull-down
+* ------------------------------------------------------------------------------
+* Keep xgate_low much weaker than the cascode, so that middle stays near
+* 1 V while the gate falls from vin + VDD and the cascode does not see more
+* than VDD. The cascode has its own p-well on middle (deep n-well on vdd),
+* so its drain junction sees no more than its drain-source voltage.
+xgate_cascode gate vdd middle middle sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 13x xgate_low in W/L
+xgate_low     middle track_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ gate below 0.4 V within 0.6 to 1 ns
+
+* Hold middle at VDD while tracking: left floating, it rises to 1.84 V at tt
+* through the cascode's subthreshold current.
+xmiddle_high middle track_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds a node, no speed needed
+
+* ------------------------------------------------------------------------------
+* Switch
+* ------------------------------------------------------------------------------
+* xinput and xswitch share a p-well (deep n-well on vdd) tied to
+* boost_bottom, which is vin while tracking and ground in hold. Tied to vin
+* for good, the p-well would forward-bias the bottom junction of xswitch by
+* up to 1.2 V whenever the clamp grounds bottom.
+xinput  boost_bottom gate vin boost_bottom sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lifts the bootstrap capacitor and the p-well
+xswitch bottom gate vin boost_bottom sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ about 100 Ohm, small beside the 1 kOhm source
+
+* ------------------------------------------------------------------------------
+* Bottom-plate clamp
+* ------------------------------------------------------------------------------
+xclamp bottom clamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bottom within 1 uV of ground in 30 ns; long, as its leakage loads vin
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+cwire_gate         gate         vss 5f  $ wire estimate
+cwire_discharge    discharge    vss 2f  $ wire estimate
+cwire_boost_top    boost_top    vss 6f  $ wire estimate, with the n-well of xboost and xcharge_high
+cwire_boost_bottom boost_bottom vss 20f $ wire estimate, with the met3 plate and the p-well to deep n-well
+
+.ends sampler
