@@ -1,0 +1,162 @@
+preamp block bench
+* ==============================================================================
+* preamp.sp    preamplifier overdrive, kick and gain bench
+* ==============================================================================
+
+* Two copies share one bias. Copy a takes the 0.5 V tracking kick and copy b
+* does not, so their outputs after the sampling instant differ by the kick's
+* residue alone.
+
+.param lsb   = 0.55m
+.param cdac  = 2.55p
+.param ctop  = 0.15p
+.param plate = {lsb*(cdac + ctop)/cdac}
+
+.options reltol=1e-5 vntol=1e-8
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vsupply_a  supply_a        0         {vdd}
+vsupply_b  supply_b        0         {vdd}
+vsupply    supply          0         {vdd}
+vreference reference_ideal 0         {vref}
+rreference reference_ideal reference 10
+
+* ------------------------------------------------------------------------------
+* Phases
+* ------------------------------------------------------------------------------
+* autozero until 200 ns, decisions to 600 ns, tracking from 600 to 683 ns
+vautozero autozero_drive 0 pwl(0 {vdd} 200n {vdd} 202n 0 600n 0 602n {vdd} 683n {vdd} 685n 0)
+vshort    short_drive    0 pwl(0 0 600n 0 602n {vdd} 625n {vdd} 627n 0)
+vhold     hold           0 pwl(0 1 200n 1 202n 0 600n 0 602n 1 683n 1 685n 0)
+rautozero autozero_drive autozero 1k
+rshort    short_drive    short    1k
+
+* ------------------------------------------------------------------------------
+* Top plates
+* ------------------------------------------------------------------------------
+* The array is a capacitor from a plate node to top. The precharge switch is
+* modelled as 1 kOhm to vref while hold is 1, open when it is 0.
+* 250 ns: full overdrive, 0.3 V above vref
+* 400 ns: to 1 LSB below vref
+* 600 ns: copy a only, plates reset, 0.5 V below
+* 760 ns: 0.05 LSB step
+vplates_a plates_a 0 pwl(0 0 250n 0 252n 0.32 400n 0.32 402n {-plate}
++                        600n {-plate} 602n {-plate - 0.53}
++                        760n {-plate - 0.53} 762n {-0.95*plate - 0.53})
+vplates_b plates_b 0 pwl(0 0 250n 0 252n 0.32 400n 0.32 402n {-plate}
++                        760n {-plate} 762n {-0.95*plate})
+
+cdac_a plates_a top_a {cdac}
+ctop_a top_a    0     {ctop}
+bhold_a reference top_a i = 1m*v(hold)*(v(reference) - v(top_a))
+
+cdac_b plates_b top_b {cdac}
+ctop_b top_b    0     {ctop}
+bhold_b reference top_b i = 1m*v(hold)*(v(reference) - v(top_b))
+
+* ------------------------------------------------------------------------------
+* Devices under test
+* ------------------------------------------------------------------------------
+xbias nbias supply 0 bias
+
+xdut_a top_a reference outp_a outn_a autozero short nbias supply_a 0 preamp
+xdut_b top_b reference outp_b outn_b autozero short nbias supply_b 0 preamp
+
+* latch input gates and wire
+cload_pa outp_a 0 10f
+cload_na outn_a 0 10f
+cload_pb outp_b 0 10f
+cload_nb outn_b 0 10f
+
+.control
+let lsb   = 0.55e-3
+let plate = lsb*(2.55 + 0.15)/2.55
+save v(top_a) v(top_b) v(outp_a) v(outn_a) v(outp_b) v(outn_b) i(vsupply_b) i(vsupply)
++    v(xdut_b.first_p) v(xdut_b.first_n) v(xdut_b.tail1) v(xdut_b.tail2) v(nbias)
+tran 0.1n 1000n 0 0.5n
+
+* operating levels, tracking
+meas tran output_p    find v(outp_b)         at=195n
+meas tran output_n    find v(outn_b)         at=195n
+meas tran first_level find v(xdut_b.first_p) at=195n
+meas tran tail1_level find v(xdut_b.tail1)   at=195n
+meas tran tail2_level find v(xdut_b.tail2)   at=195n
+meas tran nbias_level find v(nbias)          at=195n
+meas tran supply_avg  avg  i(vsupply_b)      from=0 to=1000n
+meas tran bias_avg    avg  i(vsupply)        from=0 to=1000n
+
+* top per plate volt, from the overdrive step
+meas tran top_before     find v(top_b) at=248n
+meas tran top_overdriven find v(top_b) at=398n
+let ratio = (top_overdriven - top_before)/0.32
+
+* gain from vref to vref - 1 LSB, both in decisions
+let output = v(outp_b) - v(outn_b)
+meas tran output_zero find output  at=245n
+meas tran output_lsb  find output  at=595n
+meas tran top_lsb     find v(top_b) at=595n
+let gain = (output_lsb - output_zero)/(top_lsb - top_before)
+
+* 0.05 LSB step, read 83 ns later and at the end
+meas tran small_before find output at=760n
+meas tran small_83ns   find output at=845n
+meas tran small_end    find output at=1000n
+let small_top     = ratio*0.05*plate
+let strobe_signal = abs(small_83ns - small_before)
+let small_gain    = (small_end - small_before)/small_top
+
+* settling from the overdrive to within 0.5 and 0.05 LSB, input-referred
+let settle_error = abs(output - output_lsb)/abs(small_gain)/lsb - 0.5
+let fine_error   = abs(output - output_lsb)/abs(small_gain)/lsb - 0.05
+meas tran settle_end when settle_error=0 cross=last from=402n to=595n
+meas tran fine_end   when fine_error=0   cross=last from=402n to=595n
+meas tran memory_83ns find output at=485n
+let memory = abs(memory_83ns - output_lsb)/abs(small_gain)/lsb
+
+* kick residue at the output, both copies at top = vref after sampling
+let output_a = v(outp_a) - v(outn_a)
+meas tran kicked       find output_a at=758n
+meas tran unkicked     find output   at=758n
+meas tran top_kicked   find v(top_a) at=758n
+meas tran top_unkicked find v(top_b) at=758n
+
+let residue = abs(kicked - unkicked)/abs(small_gain)/lsb
+
+* offset left by the overdrive, from the two gain readings
+let shift = abs((output_lsb - output_zero)/small_gain - (top_lsb - top_before))/lsb
+
+let gain_db            = 20*log10(abs(gain))
+let small_step_gain_db = 20*log10(abs(small_gain))
+let settle_ns          = (settle_end - 400e-9)*1e9
+let settle_fine_ns     = (fine_end - 400e-9)*1e9
+let strobe_signal_mv   = strobe_signal*1e3
+let supply_ua          = -supply_avg*1e6
+let bias_ua            = -bias_avg*1e6
+let kick_top_uv        = (top_kicked - top_unkicked)*1e6
+let output_cm_v        = (output_p + output_n)/2
+let output_offset_mv   = output_zero*1e3
+let stored_offset_lsb  = unkicked/abs(small_gain)/lsb
+
+echo "gain_db = $&gain_db"
+echo "small_step_gain_db = $&small_step_gain_db"
+echo "settle_ns = $&settle_ns"
+echo "settle_fine_ns = $&settle_fine_ns"
+echo "overdrive_memory_83ns_lsb = $&memory"
+echo "overdrive_shift_lsb = $&shift"
+echo "strobe_signal_mv = $&strobe_signal_mv"
+echo "supply_ua = $&supply_ua"
+echo "bias_ua = $&bias_ua"
+echo "kick_residue_lsb = $&residue"
+echo "stored_offset_lsb = $&stored_offset_lsb"
+echo "kick_top_difference_uv = $&kick_top_uv"
+echo "output_cm_v = $&output_cm_v"
+echo "output_offset_mv = $&output_offset_mv"
+echo "first_stage_cm_v = $&first_level"
+echo "tail1_v = $&tail1_level"
+echo "tail2_v = $&tail2_level"
+echo "nbias_v = $&nbias_level"
+.endc
+
+.end

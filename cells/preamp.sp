@@ -1,0 +1,132 @@
+* ==============================================================================
+* preamp.sp    two-stage preamplifier with output offset storage
+* ==============================================================================
+
+* Offset is stored at the output of the first stage, on the coupling
+* capacitors into the second stage, whose gates are reset to vref while
+* autozero is high. The second stage then drives outp and outn through its
+* load resistors, so the latch sees low-impedance nodes that its kickback
+* cannot charge. The second stage's own offset stays, divided by the
+* first stage's gain.
+
+* The reference low-pass holds its capacitor while autozero is low. A plain
+* RC leaks the charge that the pair kicks onto it in a large decision and
+* gives it back over its own time constant: with 190 kOhm and 2 pF it left
+* 0.5 mV on the reference 80 ns after a 0.3 V overdrive at tt. Held, the node
+* gets the charge back when the pair rebalances, and its value at the
+* sampling instant is stored with the offset.
+
+.subckt preamp top vref outp outn autozero short nbias vdd vss
+
+* ------------------------------------------------------------------------------
+* Reference low-pass and hold
+* ------------------------------------------------------------------------------
+xrfilter   vref          vref_rc                     vss  sky130_fd_pr__res_high_po_0p35 l=3 $ 3.5 kOhm: tau near 15 ns with the switch, settled before sampling
+xhold      vref_rc       autozero_n    vref_filtered vref sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ well on vref: no junction bias at the held level
+xholddummy vref_filtered autozero_late vref_filtered vref sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.35 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ turns on after xhold opens and takes back its charge; most of it lands on the capacitor side, so wider than half
+xcfilter0  vref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 4 x 0.49 pF: keeps the tail's noise off the held gate
+xcfilter1  vref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xcfilter2  vref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xcfilter3  vref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+
+* ------------------------------------------------------------------------------
+* Control inverters
+* ------------------------------------------------------------------------------
+xinvshortp short_n       short      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, light load
+xinvshortn short_n       short      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvzerop  autozero_n    autozero   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvzeron  autozero_n    autozero   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinvlatep  autozero_late autozero_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xinvlaten  autozero_late autozero_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* First stage
+* ------------------------------------------------------------------------------
+xm1top first_n top           tail1 vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ near weak inversion for gm; area for flicker noise
+xm1ref first_p vref_filtered tail1 vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xm1top
+xr1p   vdd first_p vss sky130_fd_pr__res_high_po_0p35 l=24                  $ 23 kOhm: 0.3 V drop keeps overdrive swings small, gain near 6
+xr1n   vdd first_n vss sky130_fd_pr__res_high_po_0p35 l=24                  $ matched to xr1p
+
+* tail: thirteen copies of the bias unit, 26 uA
+xt1_0 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1_1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1_2 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1_3 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1_4 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1_5 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1_6 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1_7 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1_8 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1_9 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1_10 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1_11 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt1_12 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* band limit, with the coupling path
+xc1p first_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 77 fF: tau near 3 ns, 11 ns with the coupling capacitor in autozero
+xc1n first_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* output short
+xs1n first_p short   first_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm against 2 x 23 kOhm
+xs1p first_p short_n first_n vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the short at 1.62 V, where the NMOS is nearly off
+
+* ------------------------------------------------------------------------------
+* Offset storage
+* ------------------------------------------------------------------------------
+xccp second_p first_p sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 206 fF: 7x the gate node, capm plate on the gate
+xccn second_n first_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* reset to vref itself, so no bias branch is needed
+
+* In overdrive one gate rises to within 0.1 V of vdd, where a single off
+* PMOS leaks enough at 125 C to shift the stored offset, so each switch is
+* a stack of two. The wells are on vdd to keep the drains reverse biased.
+xresetp0 second_p autozero_n reset_p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xresetp1 reset_p  autozero_n vref    vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xresetn0 second_n autozero_n reset_n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xresetn1 reset_n  autozero_n vref    vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Second stage
+* ------------------------------------------------------------------------------
+xm2p outn second_p tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small gate keeps the coupling loss near 12%
+xm2n outp second_n tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xm2p
+xr2p vdd outp vss sky130_fd_pr__res_high_po_0p35 l=125 $ 117 kOhm: latch common mode 1.30 V at tt, 1.00 V at ss_hot
+xr2n vdd outn vss sky130_fd_pr__res_high_po_0p35 l=125 $ matched to xr2p
+
+* tail: four copies of the bias unit, 8 uA
+xt2_0 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2_1 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2_2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xt2_3 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* band limit
+xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 77 fF plus the latch: tau near 13 ns
+xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* output short
+xs2n outp short   outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same switch as the first stage
+xs2p outp short_n outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Bias filter
+* ------------------------------------------------------------------------------
+* The bias diode's noise reaches the output through the held reference gate,
+* and the first tail's drain kicks nbias in overdrive. About 0.5 pF against
+* the diode's 25 kOhm filters both above 10 MHz.
+xcbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.49 pF
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+cwire_top      top           vss 5f  $ wire estimate, to the array
+cwire_filtered vref_filtered vss 3f  $ wire estimate
+cwire_rc       vref_rc       vss 2f  $ wire estimate
+cwire_first_p  first_p       vss 4f  $ wire estimate
+cwire_first_n  first_n       vss 4f  $ wire estimate
+cwire_second_p second_p      vss 2f  $ wire estimate
+cwire_second_n second_n      vss 2f  $ wire estimate
+cwire_outp     outp          vss 5f  $ wire estimate, to the latch
+cwire_outn     outn          vss 5f  $ wire estimate, to the latch
+
+.ends preamp
