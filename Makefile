@@ -6,6 +6,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS  := $(wildcard benches/blocks/*.toml)
 RTL     := rtl/sar_controller.sv rtl/sar_correction.sv
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: all rtl sim blocks test pytest signoff clean
 
@@ -20,11 +21,15 @@ cells/dac_array.sp: scripts/gen_dac_array.py
 tests/cases/dac_array_skewed.sp: scripts/gen_dac_array.py
 	$(PYTHON) scripts/gen_dac_array.py --skewed > $@
 
-rtl: build/rtl/sar_controller.vvp
+rtl: build/rtl/sar_controller.vvp build/rtl/sar_controller_netlist.v
 
 build/rtl/sar_controller.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $(RTL)
+
+build/rtl/sar_controller_netlist.v: $(RTL) scripts/synth_controller.tcl
+	mkdir -p build/rtl
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/rtl/synth.log -c scripts/synth_controller.tcl
 
 # ------------------------------------------------------------------------------
 # Whole converter at typical

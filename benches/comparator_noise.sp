@@ -65,6 +65,7 @@ echo "gain_1khz_db = $&gain_1khz_db"
 echo "bandwidth_mhz = $&bandwidth_mhz"
 echo "input_noise_mv = $&noise2.input_noise_mv"
 echo "input_noise_100khz_mv = $&input_noise_100khz_mv"
+echo "note: the preamplifier budget is 0.09 mV rms at TOP, a quarter of the power the row allows"
 .endc
 
 .end

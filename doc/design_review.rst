@@ -1,43 +1,60 @@
 .. ==============================================================================
-.. design_review.rst    review findings and their coverage
+.. design_review.rst    review findings and the runs that cover them
 .. ==============================================================================
 
 1 Design review
 ===============
 
-The plan was read against the specification before any circuit was drawn. Every finding below came with a worked failing case, and the plan carries every fix. The table gives the case, its severity, the fix and the test or run that covers it, with its state in this tree.
+The plan was read twice against the specification before circuits were drawn, each time by readers who had no part in it. Every finding came with a worked failing case, and the plan carries every fix. The table below gives the case, its severity, the fix and the test or run that covers it in this tree.
 
-==== ============================================ ======== ============================================ ===============================================
-id   failing case                                 severity fix                                          covered by
-==== ============================================ ======== ============================================ ===============================================
-R1   SUBTOP reset with the sub-DAC high falls to  high     reset only while every plate on the node is  converter bench prints SUBTOP and CALTOP
-     -1.1 V at redistribution, E6 off by 1 LSB             low, raise plates after the reset opens      extremes (bench not assembled yet); word_error
-R2   K6 pedestal drives CALTOP to -0.6 V at       high     same ordering for K6                         same converter bench figures; word_error
-     ff_hot, pedestal shrinks to 3.3 LSB
-R3   nominal +1 LSB residue left in the words     high     subtract 1 LSB from every merged word        logic test with an ideal array (zero words, no
-     makes code 192 or 384 go missing                                                                  missing code); dnl row (model not built yet)
-R4   C6 - R6 = +3 LSB leaves a band of inputs on  high     redundant unit CR after C1 (15 LSB overlap)  converter DC levels on both sides of the C6 and
-     raw 511 that correction cannot split                                                              C5 transitions (bench not assembled yet)
-R5   comparator noise of one pair leaves words    high     average P pairs, 1 to 16                     pairs input of the controller; benches run at
-     0.12 to 0.15 LSB rms, dnl fails in 21%                                                             P = 1; dnl and inl rows at P = 16 (model)
-R6   offset storage doubles the sampled           medium   preamplifier .noise budget of 0.09 mV        comparator_noise figure against 0.09 mV (deck
-     preamplifier noise, SNDR 57.3 dB at ss_hot                                                         not written yet); sndr row (model)
-R7   SUBTOP parasitic of 1% makes the sub-DAC     medium   SUBTOP parasitic under 0.3% of 16 units, or  estimate of 0.7 fF written beside CB in
-     span 0.15 LSB short                                    CB sized from extraction                     cells/dac_array.sp; drawn array row (later)
-R8   fractional correction words spread one       high     integer correction words from C1 upward      logic test against a software reference;
-     error and skip codes 191, 513, 832                                                                 dnl row (model)
-==== ============================================ ======== ============================================ ===============================================
+==== ================================================ ======== ================================================ ================================================
+id   failing case                                     severity fix                                              covered by
+==== ================================================ ======== ================================================ ================================================
+R1   SUBTOP reset while the sub-DAC is high falls to  high     reset only while every plate on the node is low; converter bench prints the lowest and highest
+     -1.1 V at redistribution, E6 off by 1 LSB                 plates rise after the reset opens, TOP still     SUBTOP and CALTOP voltage in estimation;
+                                                               held; the 16 LSB pedestal moved to CR            word_error
+R2   K6 pedestal drives CALTOP to -0.6 V at ff_hot,   high     the same ordering for K6                         the same converter bench figures; word_error
+     the pedestal shrinks to 3.3 LSB
+R3   nominal +1 LSB residue left in the words makes   high     subtract 1 LSB from every merged word            Icarus test of the controller: an ideal array
+     code 192 or 384 go missing                                                                                 stores zero words and misses no code
+R4   C6 - R6 = +3 LSB leaves a band of inputs on one  high     redundant unit CR after C1 (about 15 LSB of      converter DC levels on both sides of the C6
+     raw code that correction cannot split                     overlap)                                         and C5 transitions
+R5   comparator noise of one pair leaves words 0.12   high     average P pairs, 1 to 16                         pairs input; Icarus test of the averaging at
+     to 0.15 LSB rms                                                                                            P = 1 and 16; benches say they run at P = 1
+R6   offset storage doubles the sampled preamplifier  medium   preamplifier .noise budget of 0.09 mV at TOP     comparator_noise deck prints the figure
+     noise, SNDR 57.3 dB at ss_hot                                                                              against 0.09 mV; sndr row (model, later)
+R7   a SUBTOP parasitic of 1% makes the sub-DAC span  medium   SUBTOP parasitic under 0.3% of 16 units, or CB   estimate of 0.5 fF written beside CB in the
+     0.15 LSB short                                            sized from extraction                            array; drawn array row (later)
+R8   fractional words from the top-down recursion     high     superseded by R9                                 superseded
+     skip codes
+R9   whole-LSB correction words leave code 512 1.55   high     twelfth decision, a half-LSB trial of K2;        Icarus test of the controller against the
+     LSB wide for a residue of +0.55 LSB                       half-LSB words, one rounding after the adder     software reference, with that case
+R10  a calibration that corrects nothing passes every high     skewed array with errors of both signs up to 5   signoff/calibration_range.toml, rows
+     row on a well-matched array                               LSB, own configuration at every corner           skewed_code_error and skewed_word_error
+R11  a positive CR residue cannot be corrected,       high     CR drawn 1 LSB small, skewed array makes CR      skewed-array rows (CR at -5 LSB); CR row of the
+     inputs near VREF all read one code                        smaller only                                     drawn array (later)
+R12  offset storage cannot settle after the tracking  high     both preamplifier stages shorted from the start  converter bench prints TOP before two sampling
+     kick of up to 0.5 V at ss_cold                            of tracking until TOP is restored                instants after different codes; preamplifier
+                                                                                                                bench prints the kick residue
+R13  CB's met3 plate on TOP couples sub units         medium   CB turned round (capm on SUBTOP), only main,     array netlist has CB turned; placement rule
+     straight into TOP                                         CIN or dummies beside it                         and bit weights come with the drawn array
+R14  the CPU budget did not fit the runs              medium   converter bench prints power and agreement from  converter run time printed by the bench and
+                                                               its own run; two signoff runs side by side       recorded in the README
+R15  correction words rounded twice                   low      round once from the full-precision mean          Icarus test against the software reference
+R16  independent half-LSB words fail at the kit's     medium   each main word rounded against CR's residue      Icarus test against the software reference;
+     larger MIM mismatch                                       and chained                                      dnl row at every corner (model, later)
+==== ================================================ ======== ================================================ ================================================
 
-2 Second review
-===============
+2 Cases of the second review
+============================
 
-A second reading of the plan raised two cases. Both still stand, and both are listed in signoff/pending.
+Two cases were raised against the plan's first version before the second review. Both held.
 
-==== ==================================================================== =================================================
-case finding                                                              state
-==== ==================================================================== =================================================
-1    With whole-LSB correction words, an error of +0.55 LSB on C6 rounds   still open. The raw code has no finer bit, so a
-     to a word of zero and leaves code 512 1.55 LSB wide (DNL +0.55).      half-LSB decision (a twelfth decision) is needed.
-2    A calibration that corrects nothing passes every row when the drawn   still open. A converter run with known capacitor
-     array happens to be good, so a 4 LSB error could ship uncorrected.    errors of both signs up to 5 LSB is to be added.
-==== ==================================================================== =================================================
+==== ================================================================ ========================================================
+case finding                                                          state in this tree
+==== ================================================================ ========================================================
+1    whole-LSB correction words cannot hold DNL within 0.5 LSB (a     fixed by R9; the Icarus test runs the case and holds DNL
+     residue of +0.55 LSB on C6 leaves code 512 1.55 LSB wide)         within 0.5 LSB
+2    every row can pass with a calibration that corrects nothing      fixed by R10; the skewed array runs the converter with
+                                                                      known errors of both signs up to 5 LSB
+==== ================================================================ ========================================================

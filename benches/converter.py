@@ -1,0 +1,296 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# converter.py    whole converter on transistors, estimation then DC levels
+# ==============================================================================
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from numeral_sar import measure  # noqa: E402
+
+PERIOD_NS   = 1e3 / 6
+FIRST_EDGE  = 20.0              # ns, first rising clock edge
+RESET_NS    = 300.0             # rst_n released
+BIAS_CYCLES = 60
+PAIRS       = 1
+LSB_VOLTS   = 1.2 / 1024        # at the input, for the printed offsets
+
+# Eight DC levels: both ends of the range and either side of the C5 and C6 transitions
+LEVELS = (0.010, 0.280, 0.296, 0.586, 0.598, 0.890, 0.904, 1.190)
+
+PLATES = measure.PLATES
+DATA   = [f"data{index}" for index in range(9, -1, -1)]
+RAW    = [f"raw{index}" for index in range(11, -1, -1)]
+WORD   = [f"word{index}" for index in range(7, -1, -1)]
+SELECT = ["word_select2", "word_select1", "word_select0"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Controller timing
+# ------------------------------------------------------------------------------
+def falling_edge(index):
+    """Time in ns of falling clock edge number index (0 is the first)."""
+    return FIRST_EDGE + PERIOD_NS / 2 + index * PERIOD_NS
+
+
+def schedule():
+    """Falling edges of the phases, counted from the first one after reset."""
+    first = int(np.ceil((RESET_NS - falling_edge(0)) / PERIOD_NS))
+    measure_start = first + BIAS_CYCLES
+    measurements = 7 * 2 * PAIRS
+    divide_start = measure_start + 9 * (measurements - 1) + 8
+    idle = divide_start + 14 * 14
+    first_sample = idle + 2
+    return {"measure_start": falling_edge(measure_start), "divide_start": falling_edge(divide_start),
+            "samples": [falling_edge(first_sample + 12 * index) for index in range(len(LEVELS))]}
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+def deck(header, netlist, vdd, vref, times, folder):
+    samples = times["samples"]
+    stop = samples[-1] + 14 * PERIOD_NS
+
+    # each level is applied half a conversion before its sampling instant
+    points = [f"0 {LEVELS[0]}"]
+    for index in range(1, len(LEVELS)):
+        change = samples[index] - 6 * PERIOD_NS
+        points.append(f"{change:.3f}n {LEVELS[index - 1]} {change + 1:.3f}n {LEVELS[index]}")
+
+    cells = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    ports = (["vin", "vref", "vdd", "0", "clk", "rst_n", "start", "cal_request"]
+             + [f"pairs{index}" for index in range(4, -1, -1)] + SELECT + DATA + RAW
+             + ["valid", "cal_done"] + WORD)
+    select_sources = []
+    for bit, name in zip((2, 1, 0), SELECT):
+        cycle = PERIOD_NS * 2 ** (bit + 1)
+        select_sources.append(f"v{name} {name}_a 0 pulse(0 {vdd} {FIRST_EDGE + 10 + cycle / 2:.3f}n 1n 1n "
+                              f"{cycle / 2 - 1:.3f}n {cycle:.3f}n)")
+
+    window = f"from={times['measure_start']:.3f}n to={times['divide_start']:.3f}n"
+    power_window = f"from={samples[0]:.3f}n to={samples[-1] + 12 * PERIOD_NS:.3f}n"
+    lines = [
+        "* numeral-sar converter bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells/comparator.sp'}",
+        f".include {ROOT / 'cells/numeral_sar.sp'}",
+        f".include {cells}",
+        f'.model sar_controller_cosim d_cosim simulation="ivlng" sim_args=["{ROOT / "build/rtl/sar_controller.vvp"}"]',
+        "",
+        "* supplies and input, each through a real source impedance",
+        f"vsupply    vdd_source 0 {vdd}",
+        "rsupply    vdd_source vdd 0.5",
+        f"vreference vref_source 0 {vref}",
+        "rreference vref_source vref 0.5",
+        "vinput     vin_source 0 pwl(" + " ".join(points) + ")",
+        "rinput     vin_source vin 1k",
+        "",
+        "* clock, reset and the read port select",
+        f"vclock clock 0 pulse(0 {vdd} {FIRST_EDGE}n 0.5n 0.5n {PERIOD_NS / 2 - 0.5:.3f}n {PERIOD_NS:.3f}n)",
+        f"vreset reset_a 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 1}n {vdd})",
+        *select_sources,
+        "abench [clock reset_a " + " ".join(f"{name}_a" for name in SELECT) + "] [clk rst_n "
+        + " ".join(SELECT) + "] bench_digital",
+        f".model bench_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2}",
+        "astart start high",
+        "apairs0 pairs0 high",
+        ".model high d_pullup",
+        "acal cal_request low",
+        "apairs4 pairs4 low", "apairs3 pairs3 low", "apairs2 pairs2 low", "apairs1 pairs1 low",
+        ".model low d_pulldown",
+        "",
+        "xconverter " + " ".join(ports[:16]),
+        "+ " + " ".join(ports[16:]) + " numeral_sar",
+        "",
+        ".control",
+        "save i(vsupply) i(vreference) v(xconverter.subtop) v(xconverter.caltop) v(xconverter.top)",
+        f"tran 0.5n {stop:.3f}n",
+        f"meas tran subtop_low min v(xconverter.subtop) {window}",
+        f"meas tran subtop_high max v(xconverter.subtop) {window}",
+        f"meas tran caltop_low min v(xconverter.caltop) {window}",
+        f"meas tran caltop_high max v(xconverter.caltop) {window}",
+        f"meas tran supply_current avg i(vsupply) {power_window}",
+        f"meas tran reference_current avg i(vreference) {power_window}",
+        'echo "subtop_low = $&subtop_low"',
+        'echo "subtop_high = $&subtop_high"',
+        'echo "caltop_low = $&caltop_low"',
+        'echo "caltop_high = $&caltop_high"',
+        'echo "supply_current = $&supply_current"',
+        'echo "reference_current = $&reference_current"',
+    ]
+    for index in (2, 5):
+        lines.append(f"meas tran top_at_sample{index} find v(xconverter.top) at={samples[index] - 1:.3f}n")
+        lines.append(f'echo "top_at_sample{index} = $&top_at_sample{index}"')
+    lines += [
+        f"eprint valid cal_done {' '.join(DATA + RAW + WORD + SELECT)} xconverter.track_d > {folder / 'events.txt'}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+def read_events(path, names):
+    """Rows of (time, {node: 0/1/None}) from an eprint table of the given nodes."""
+    rows = []
+    try:
+        text = path.read_text()
+    except OSError:
+        raise BenchError(f"no event table {path}") from None
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) != len(names) + 1:
+            continue
+        try:
+            moment = float(fields[0])
+        except ValueError:
+            continue
+        values = {}
+        for name, field in zip(names, fields[1:]):
+            if not re.fullmatch(r"[01UZ][srzu]?", field):
+                raise BenchError(f"unparsed event value {field!r} in {line!r}")
+            values[name] = None if field[0] in "UZ" else int(field[0])
+        rows.append((moment, values))
+    if not rows:
+        raise BenchError(f"no events in {path}")
+    return rows
+
+
+def bits(values, names):
+    word = 0
+    for name in names:
+        if values[name] is None:
+            raise BenchError(f"unknown bit {name}")
+        word = (word << 1) | values[name]
+    return word
+
+
+def signed(value, width):
+    return value - (1 << width) if value & (1 << (width - 1)) else value
+
+
+def analyse(rows, times):
+    # conversions, on each rising edge of valid
+    conversions = []
+    previous = 0
+    for moment, values in rows:
+        if values["valid"] == 1 and previous == 0:
+            conversions.append((moment, bits(values, DATA), bits(values, RAW)))
+        previous = values["valid"]
+
+    # sampling instants, the falls of track
+    falls = [moment for (moment, values), (_, earlier) in zip(rows[1:], rows[:-1])
+             if earlier["xconverter.track_d"] == 1 and values["xconverter.track_d"] == 0]
+    if len(falls) < len(LEVELS):
+        raise BenchError(f"{len(falls)} sampling instants, {len(LEVELS)} expected")
+    for expected, seen in zip(times["samples"], falls):
+        if abs(seen * 1e9 - expected) > PERIOD_NS / 4:
+            raise BenchError(f"sampling instant at {seen * 1e9:.1f} ns, expected {expected:.1f} ns")
+    if len(conversions) < len(LEVELS):
+        raise BenchError(f"{len(conversions)} conversions, {len(LEVELS)} expected")
+
+    # error words through the read port, once calibration is done
+    words = {}
+    done = [moment for moment, values in rows if values["cal_done"] == 1]
+    if not done:
+        raise BenchError("calibration never finished")
+    for moment, values in rows:
+        if moment > done[0] and None not in (values[name] for name in SELECT + WORD):
+            words[bits(values, SELECT)] = signed(bits(values, WORD), 8)
+    if any(index not in words for index in range(8)):
+        raise BenchError(f"read port gave words {sorted(words)} only")
+    if words[7] & 0x1F != PAIRS:
+        raise BenchError(f"status word {words[7]} does not show {PAIRS} pair")
+    stored = {name: words[index] / 4 for index, name in enumerate(measure.CAPACITOR_NAMES)}
+    return conversions[:len(LEVELS)], stored
+
+
+def figures_from_log(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
+    if not (ROOT / "build/rtl/sar_controller.vvp").exists():
+        raise BenchError("build/rtl/sar_controller.vvp is missing: run make")
+
+    weights = measure.plate_weights(header, netlist, folder)
+    expected = measure.expected_errors(weights)
+
+    times = schedule()
+    path = folder / "converter.sp"
+    path.write_text(deck(header, netlist, vdd, vref, times, folder))
+    began = time.time()
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                            timeout=3600)
+    elapsed = time.time() - began
+    (folder / "converter.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}; see {folder / 'converter.log'}")
+
+    values = figures_from_log(result.stdout)
+    needed = ("subtop_low", "subtop_high", "caltop_low", "caltop_high", "supply_current", "reference_current",
+              "top_at_sample2", "top_at_sample5")
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise BenchError(f"measures that did not run: {', '.join(missing)}")
+
+    rows = read_events(folder / "events.txt", ["valid", "cal_done"] + DATA + RAW + WORD + SELECT
+                       + ["xconverter.track_d"])
+    conversions, stored = analyse(rows, times)
+    codes = np.array([data for _, data, _ in conversions])
+    code_error = measure.code_error(np.array(LEVELS), codes)
+    word_error = measure.word_error(stored, expected)
+    converter_uw = -(values["supply_current"] * vdd + values["reference_current"] * vref) * 1e6
+
+    print(f"note: pairs P = {PAIRS}; ngspice devices are silent in transient, so one pair suffices")
+    print(f"note: run took {elapsed:.0f} s of CPU on one thread")
+    for level, (_, data, raw) in zip(LEVELS, conversions):
+        print(f"note: level {level:.3f} V  code {data:4d}  raw {raw:012b}")
+    for name in measure.CAPACITOR_NAMES:
+        print(f"note: word {name}  stored {stored[name]:+.2f} LSB  expected {expected[name]:+.3f} LSB")
+    print(f"note: SUBTOP {values['subtop_low']:.3f} to {values['subtop_high']:.3f} V and CALTOP "
+          f"{values['caltop_low']:.3f} to {values['caltop_high']:.3f} V in estimation")
+    print(f"note: TOP before sampling instants 3 and 6: {values['top_at_sample2']:.6f} V and "
+          f"{values['top_at_sample5']:.6f} V")
+    print(f"note: supply {-values['supply_current'] * vdd * 1e6:.1f} uW, "
+          f"VREF {-values['reference_current'] * vref * 1e6:.1f} uW over the conversions; "
+          f"the controller's own power is not included")
+    print(f"max_code_error_lsb = {code_error:.4f}")
+    print(f"max_word_error_lsb = {word_error:.4f}")
+    print(f"analog_uw = {converter_uw:.2f}")
+    print(f"subtop_low_v = {values['subtop_low']:.4f}")
+    print(f"caltop_low_v = {values['caltop_low']:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasurementError, KeyError, subprocess.TimeoutExpired) as error:
+        print(f"converter bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
