@@ -36,6 +36,7 @@ build/rtl/sar_controller_netlist.v: $(RTL) scripts/synth_controller.tcl
 # ------------------------------------------------------------------------------
 sim: all
 	$(SIGNOFF) sim signoff/numeral_sar.toml converter --corner tt
+	@grep -h "^note:" build/signoff/numeral_sar.sim.converter/spec/converter/tt/command.log
 
 # ------------------------------------------------------------------------------
 # Block benches at typical

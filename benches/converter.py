@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from numeral_sar import measure  # noqa: E402
+from numeral_sar import controller_power, measure  # noqa: E402
 
 PERIOD_NS   = 1e3 / 6
 FIRST_EDGE  = 20.0              # ns, first rising clock edge
@@ -31,6 +31,8 @@ DATA   = [f"data{index}" for index in range(9, -1, -1)]
 RAW    = [f"raw{index}" for index in range(11, -1, -1)]
 WORD   = [f"word{index}" for index in range(7, -1, -1)]
 SELECT = ["word_select2", "word_select1", "word_select0"]
+INPUTS = ["clk", "rst_n", "xconverter.cmp_d", "xconverter.ready_d"]
+EVENTS = ["valid", "cal_done"] + DATA + RAW + WORD + SELECT + ["xconverter.track_d"] + INPUTS
 
 
 class BenchError(RuntimeError):
@@ -52,7 +54,7 @@ def schedule():
     measurements = 7 * 2 * PAIRS
     divide_start = measure_start + 9 * (measurements - 1) + 8
     idle = divide_start + 14 * 14
-    first_sample = idle + 2
+    first_sample = idle + 1
     return {"measure_start": falling_edge(measure_start), "divide_start": falling_edge(divide_start),
             "samples": [falling_edge(first_sample + 12 * index) for index in range(len(LEVELS))]}
 
@@ -74,12 +76,6 @@ def deck(header, netlist, vdd, vref, times, folder):
     ports = (["vin", "vref", "vdd", "0", "clk", "rst_n", "start", "cal_request"]
              + [f"pairs{index}" for index in range(4, -1, -1)] + SELECT + DATA + RAW
              + ["valid", "cal_done"] + WORD)
-    select_sources = []
-    for bit, name in zip((2, 1, 0), SELECT):
-        cycle = PERIOD_NS * 2 ** (bit + 1)
-        select_sources.append(f"v{name} {name}_a 0 pulse(0 {vdd} {FIRST_EDGE + 10 + cycle / 2:.3f}n 1n 1n "
-                              f"{cycle / 2 - 1:.3f}n {cycle:.3f}n)")
-
     window = f"from={times['measure_start']:.3f}n to={times['divide_start']:.3f}n"
     power_window = f"from={samples[0]:.3f}n to={samples[-1] + 12 * PERIOD_NS:.3f}n"
     lines = [
@@ -99,13 +95,22 @@ def deck(header, netlist, vdd, vref, times, folder):
         "vinput     vin_source 0 pwl(" + " ".join(points) + ")",
         "rinput     vin_source vin 1k",
         "",
-        "* clock, reset and the read port select",
+        "* clock and reset",
         f"vclock clock 0 pulse(0 {vdd} {FIRST_EDGE}n 0.5n 0.5n {PERIOD_NS / 2 - 0.5:.3f}n {PERIOD_NS:.3f}n)",
         f"vreset reset_a 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 1}n {vdd})",
-        *select_sources,
-        "abench [clock reset_a " + " ".join(f"{name}_a" for name in SELECT) + "] [clk rst_n "
-        + " ".join(SELECT) + "] bench_digital",
+        "abench [clock reset_a] [clk rst_n] bench_digital",
         f".model bench_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2}",
+        "",
+        "* read port select, a counter whose bits all change on one clock edge",
+        "aselect0 select0_d clk NULL NULL word_select0 select0_d select_flop",
+        "acarry1 [word_select1 word_select0] select1_d select_xor",
+        "aselect1 select1_d clk NULL NULL word_select1 select1_n select_flop",
+        "aand2 [word_select1 word_select0] carry2 select_and",
+        "acarry2 [word_select2 carry2] select2_d select_xor",
+        "aselect2 select2_d clk NULL NULL word_select2 select2_n select_flop",
+        ".model select_flop d_dff ic=0",
+        ".model select_xor d_xor",
+        ".model select_and d_and",
         "astart start high",
         "apairs0 pairs0 high",
         ".model high d_pullup",
@@ -117,7 +122,8 @@ def deck(header, netlist, vdd, vref, times, folder):
         "+ " + " ".join(ports[16:]) + " numeral_sar",
         "",
         ".control",
-        "save i(vsupply) i(vreference) v(xconverter.subtop) v(xconverter.caltop) v(xconverter.top)",
+        "save i(vsupply) i(vreference) v(xconverter.subtop) v(xconverter.caltop) v(xconverter.top) "
+        "v(xconverter.xcomparator.outp) v(xconverter.xcomparator.outn)",
         f"tran 0.5n {stop:.3f}n",
         f"meas tran subtop_low min v(xconverter.subtop) {window}",
         f"meas tran subtop_high max v(xconverter.subtop) {window}",
@@ -133,10 +139,15 @@ def deck(header, netlist, vdd, vref, times, folder):
         'echo "reference_current = $&reference_current"',
     ]
     for index in (2, 5):
-        lines.append(f"meas tran top_at_sample{index} find v(xconverter.top) at={samples[index] - 1:.3f}n")
+        moment = f"at={samples[index] - 1:.3f}n"
+        lines.append(f"meas tran top_at_sample{index} find v(xconverter.top) {moment}")
+        lines.append(f"meas tran outp_at_sample{index} find v(xconverter.xcomparator.outp) {moment}")
+        lines.append(f"meas tran outn_at_sample{index} find v(xconverter.xcomparator.outn) {moment}")
+        lines.append(f"let stored_at_sample{index} = outp_at_sample{index} - outn_at_sample{index}")
         lines.append(f'echo "top_at_sample{index} = $&top_at_sample{index}"')
+        lines.append(f'echo "stored_at_sample{index} = $&stored_at_sample{index}"')
     lines += [
-        f"eprint valid cal_done {' '.join(DATA + RAW + WORD + SELECT)} xconverter.track_d > {folder / 'events.txt'}",
+        f"eprint {' '.join(EVENTS)} > {folder / 'events.txt'}",
         ".endc",
         ".end",
     ]
@@ -210,8 +221,9 @@ def analyse(rows, times):
     done = [moment for moment, values in rows if values["cal_done"] == 1]
     if not done:
         raise BenchError("calibration never finished")
-    for moment, values in rows:
-        if moment > done[0] and None not in (values[name] for name in SELECT + WORD):
+    # rows that stand for a while, after the word has followed its select
+    for (moment, values), (following, _) in zip(rows[:-1], rows[1:]):
+        if moment > done[0] and (following - moment) * 1e9 > 5:
             words[bits(values, SELECT)] = signed(bits(values, WORD), 8)
     if any(index not in words for index in range(8)):
         raise BenchError(f"read port gave words {sorted(words)} only")
@@ -255,14 +267,24 @@ def main():
 
     values = figures_from_log(result.stdout)
     needed = ("subtop_low", "subtop_high", "caltop_low", "caltop_high", "supply_current", "reference_current",
-              "top_at_sample2", "top_at_sample5")
+              "top_at_sample2", "top_at_sample5", "stored_at_sample2", "stored_at_sample5")
     missing = [name for name in needed if name not in values]
     if missing:
         raise BenchError(f"measures that did not run: {', '.join(missing)}")
 
-    rows = read_events(folder / "events.txt", ["valid", "cal_done"] + DATA + RAW + WORD + SELECT
-                       + ["xconverter.track_d"])
+    rows = read_events(folder / "events.txt", EVENTS)
     conversions, stored = analyse(rows, times)
+
+    # controller power from its gate netlist, replaying the same conversions
+    stimulus = folder / "controller_inputs.txt"
+    # an input still unknown before the first decision replays as 0
+    known = [{name: values[name] or 0 for name in INPUTS + SELECT} for _, values in rows]
+    controller_power.write_stimulus(
+        [(moment * 1e9, values["clk"], values["rst_n"], 1, 0, PAIRS, values["xconverter.cmp_d"],
+          values["xconverter.ready_d"], bits(values, SELECT)) for (moment, _), values in zip(rows, known)],
+        stimulus)
+    window = (times["samples"][0], times["samples"][-1] + 12 * PERIOD_NS)
+    controller_uw, _ = controller_power.controller_power(stimulus, *window, folder)
     codes = np.array([data for _, data, _ in conversions])
     code_error = measure.code_error(np.array(LEVELS), codes)
     word_error = measure.word_error(stored, expected)
@@ -276,14 +298,21 @@ def main():
         print(f"note: word {name}  stored {stored[name]:+.2f} LSB  expected {expected[name]:+.3f} LSB")
     print(f"note: SUBTOP {values['subtop_low']:.3f} to {values['subtop_high']:.3f} V and CALTOP "
           f"{values['caltop_low']:.3f} to {values['caltop_high']:.3f} V in estimation")
-    print(f"note: TOP before sampling instants 3 and 6: {values['top_at_sample2']:.6f} V and "
-          f"{values['top_at_sample5']:.6f} V")
-    print(f"note: supply {-values['supply_current'] * vdd * 1e6:.1f} uW, "
-          f"VREF {-values['reference_current'] * vref * 1e6:.1f} uW over the conversions; "
-          f"the controller's own power is not included")
+    print(f"note: before sampling instants 3 and 6, TOP {values['top_at_sample2']:.6f} V and "
+          f"{values['top_at_sample5']:.6f} V, preamplifier output {values['stored_at_sample2'] * 1e3:+.3f} mV and "
+          f"{values['stored_at_sample5'] * 1e3:+.3f} mV after codes {conversions[1][1]} and {conversions[4][1]}")
+    print(f"note: supply {-values['supply_current'] * vdd * 1e6:.1f} uW and VREF "
+          f"{-values['reference_current'] * vref * 1e6:.1f} uW over the conversions, controller "
+          f"{controller_uw:.1f} uW from OpenSTA on its gate netlist with the same conversions replayed")
     print(f"max_code_error_lsb = {code_error:.4f}")
-    print(f"max_word_error_lsb = {word_error:.4f}")
+    if os.environ.get("SIGNOFF_SEED"):
+        print("note: no word error in a mismatch sample: the array run that gives the expected words "
+              "draws its mismatch apart from the converter run")
+    else:
+        print(f"max_word_error_lsb = {word_error:.4f}")
+    print(f"total_uw = {converter_uw + controller_uw:.2f}")
     print(f"analog_uw = {converter_uw:.2f}")
+    print(f"controller_uw = {controller_uw:.2f}")
     print(f"subtop_low_v = {values['subtop_low']:.4f}")
     print(f"caltop_low_v = {values['caltop_low']:.4f}")
 
@@ -291,6 +320,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasurementError, KeyError, subprocess.TimeoutExpired) as error:
+    except (BenchError, measure.MeasurementError, controller_power.PowerError, KeyError,
+            subprocess.TimeoutExpired) as error:
         print(f"converter bench failed: {error}", file=sys.stderr)
         sys.exit(1)

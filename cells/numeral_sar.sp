@@ -31,6 +31,7 @@ ato_digital [cmp_a ready_a] [cmp_d ready_d] to_digital
 * ------------------------------------------------------------------------------
 * precharge and offset storage
 xprecharge_drive hold_a      vss vss vdd vdd precharge_n sky130_fd_sc_hd__inv_4
+xdummy_drive     hold_a      vss vss vdd vdd precharge   sky130_fd_sc_hd__buf_4
 xautozero_drive  hold_a      vss vss vdd vdd autozero    sky130_fd_sc_hd__buf_2
 xstrobe_drive    strobe_a    vss vss vdd vdd strobe      sky130_fd_sc_hd__buf_4
 
@@ -41,11 +42,11 @@ xclamp_gate      track_a track     vss vss vdd vdd clamp_g     sky130_fd_sc_hd__
 xtrack_drive     track_g     vss vss vdd vdd track       sky130_fd_sc_hd__buf_2
 xclamp_drive     clamp_g     vss vss vdd vdd clamp       sky130_fd_sc_hd__buf_2
 
-* Resets rise only after the plates on SUBTOP and CALTOP have fallen.
-xreset_delay1    reset_a     vss vss vdd vdd reset_d1    sky130_fd_sc_hd__buf_1
-xreset_delay2    reset_d1    vss vss vdd vdd reset_d2    sky130_fd_sc_hd__buf_1
-xreset_gate      reset_a reset_d2  vss vss vdd vdd reset       sky130_fd_sc_hd__and2_1
-xreset_invert    reset       vss vss vdd vdd reset_n     sky130_fd_sc_hd__inv_1
+* Resets wait for the timer's late flag, about 20 ns into each hold, so the
+* plates on SUBTOP and CALTOP have finished falling. Both halves of each
+* transmission gate open together, before any plate rises.
+xreset_gate      reset_a late      vss vss vdd vdd reset       sky130_fd_sc_hd__and2_1
+xreset_gate_n    reset_a late      vss vss vdd vdd reset_n     sky130_fd_sc_hd__nand2_1
 
 * plate codes, inverted for the VREF drivers
 xplate_main6      main6_a      vss vss vdd vdd main6_n      sky130_fd_sc_hd__inv_2
@@ -74,8 +75,8 @@ xready_drive     ready       vss vss vdd vdd ready_a     sky130_fd_sc_hd__buf_2
 * Analog blocks
 * ------------------------------------------------------------------------------
 xsampler   vin cin_bottom track clamp vdd vss sampler
-xswitches  top subtop caltop vref precharge_n reset reset_n vdd vss top_switches
-xtimer     autozero short vdd vss recovery_timer
+xswitches  top subtop caltop vref precharge precharge_n reset reset_n vdd vss top_switches
+xtimer     autozero short late vdd vss recovery_timer
 xcomparator top vref autozero short strobe cmp cmp_n ready vdd vss comparator
 xdrivers   main6_n main5_n main4_n main3_n main2_n main1_n redundant_n sub4_n sub3_n sub2_n sub1_n cal6_n cal5_n cal4_n cal3_n cal2_n cal1_n
 + main6 main5 main4 main3 main2 main1 redundant sub4 sub3 sub2 sub1 cal6 cal5 cal4 cal3 cal2 cal1 vref vss plate_drivers

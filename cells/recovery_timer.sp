@@ -1,8 +1,8 @@
 * ==============================================================================
-* recovery_timer.sp    preamplifier output short after each hold rise
+* recovery_timer.sp    short and late flags after each hold rise
 * ==============================================================================
 
-.subckt recovery_timer hold short vdd vss
+.subckt recovery_timer hold short late vdd vss
 
 * ------------------------------------------------------------------------------
 * RC delay
@@ -33,5 +33,6 @@ xnorp2 short   late    stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 a
 * ------------------------------------------------------------------------------
 cwire_short short vss 5f $ run to the preamplifier
 cwire_hold  hold  vss 2f
+cwire_late  late  vss 3f $ run to the reset gates
 
 .ends recovery_timer

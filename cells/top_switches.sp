@@ -2,7 +2,7 @@
 * top_switches.sp    precharge PMOS and top plate resets
 * ==============================================================================
 
-.subckt top_switches top subtop caltop vref precharge_n reset reset_n vdd vss
+.subckt top_switches top subtop caltop vref precharge precharge_n reset reset_n vdd vss
 
 * ------------------------------------------------------------------------------
 * Precharge
@@ -10,6 +10,10 @@
 * Off with its gate at VDD, above the VREF source, so it holds TOP through the
 * search. TOP swings up to about 1.5 V in a trial, still under the n-well at VDD.
 xprecharge top precharge_n vref vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 0.5 V kick on 2.7 pF restored in 25 ns at ss_cold
+
+* Half-width dummy on TOP turns on as the switch turns off and takes back
+* the channel charge that would leave an offset of about 7 LSB.
+xdummy     top precharge   top  vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ half of xprecharge
 
 * ------------------------------------------------------------------------------
 * SUBTOP and CALTOP resets
@@ -23,6 +27,7 @@ xcalp  caltop reset_n vss vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0
 * Wire estimates
 * ------------------------------------------------------------------------------
 cwire_precharge_n precharge_n vss 5f $ gate run along the array edge
+cwire_precharge   precharge   vss 3f
 cwire_reset       reset       vss 3f
 cwire_reset_n     reset_n     vss 3f
 

@@ -39,6 +39,10 @@ module controller_bench;
     real    noise  = 0.0;
     integer seed   = 1;
     integer out;
+    integer recal_at = -1;
+    integer calibrations = 0;
+
+    always @(posedge cal_done) calibrations++;
 
     wire [16:0] plates = {main, redundant, sub, cal};
     wire [16:0] plates_late;
@@ -123,6 +127,15 @@ module controller_bench;
         if ($value$plusargs("offset=%f", offset)) ;
         if ($value$plusargs("noise=%f", noise)) ;
         if ($value$plusargs("seed=%d", seed)) ;
+        if ($value$plusargs("recal=%d", recal_at))
+            fork
+                begin
+                    // a calibration request in the middle of a conversion
+                    wait (next_level == recal_at);
+                    #300 cal_request = 1'b1;
+                    @(negedge clk) #1 cal_request = 1'b0;
+                end
+            join_none
 
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
@@ -142,6 +155,7 @@ module controller_bench;
             while (queue.size() > 0) @(negedge clk);
         end
         repeat (20) @(negedge clk);
+        $fdisplay(out, "calibrations %0d", calibrations);
         $fdisplay(out, "done");
         $fclose(out);
         $finish;

@@ -26,7 +26,7 @@ def bench(tmp_path_factory):
     return compiled
 
 
-def run(bench, folder, weight, levels=(), pairs=1, noise=0.0, offset=0.0):
+def run(bench, folder, weight, levels=(), pairs=1, noise=0.0, offset=0.0, recal=None):
     weights_file = folder / "weights.txt"
     weights_file.write_text("\n".join(f"{weight[plate]!r}" for plate in reference.PLATES) + "\n")
     levels_file = folder / "levels.txt"
@@ -34,11 +34,11 @@ def run(bench, folder, weight, levels=(), pairs=1, noise=0.0, offset=0.0):
     log = folder / "log.txt"
     result = subprocess.run(["vvp", "-n", str(bench), f"+out={log}", f"+weights={weights_file}",
                              f"+levels={levels_file}", f"+pairs={pairs}", f"+noise={noise}",
-                             f"+offset={offset}", "+seed=7"],
+                             f"+offset={offset}", "+seed=7"] + ([f"+recal={recal}"] if recal else []),
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
 
-    record = {"count": [], "word": {}, "correction": {}, "code": []}
+    record = {"count": [], "word": {}, "correction": {}, "code": [], "calibrations": None}
     lines = log.read_text().splitlines()
     assert lines and lines[-1] == "done", "bench did not finish"
     for line in lines[:-1]:
@@ -50,6 +50,8 @@ def run(bench, folder, weight, levels=(), pairs=1, noise=0.0, offset=0.0):
             record[kind][values[0]] = values[1]
         elif kind == "code":
             record["code"].append(values)
+        elif kind == "calibrations":
+            record["calibrations"] = values[0]
         else:
             raise AssertionError(f"unparsed line {line!r}")
     return record
@@ -124,3 +126,12 @@ def test_words_average_the_pairs(bench, tmp_path, pairs):
     assert [record["word"][k] for k in range(7)] == stored
     assert [record["correction"][k] for k in range(7)] == corrections
     assert record["word"][7] == -128 + pairs
+
+
+def test_calibration_request_during_a_conversion_is_served_after_it(bench, tmp_path):
+    weight = reference.weights(main6=1.75, main2=-0.5)
+    levels = RAMP[::97]
+    record = run(bench, tmp_path, weight, levels, recal=20)
+    assert record["calibrations"] == 2
+    assert len(record["count"]) == 2 * 7 * 2
+    check_against_reference(record, weight, levels)

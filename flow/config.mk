@@ -1,0 +1,56 @@
+# ==============================================================================
+# config.mk    OpenROAD flow for sar_controller on sky130hd
+# ==============================================================================
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+ROOT_DIR := $(abspath $(FLOW_DIR)/..)
+LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# ------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------
+export DESIGN_NAME     = sar_controller
+export DESIGN_NICKNAME = sar_controller
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(ROOT_DIR)/rtl/sar_controller.sv \
+                       $(ROOT_DIR)/rtl/sar_correction.sv
+export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
+
+# ------------------------------------------------------------------------------
+# Synthesis
+# ------------------------------------------------------------------------------
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_ARGS         = -noabc
+export ABC_AREA           = 1
+
+# The stock flow reads the SDC's period as picoseconds; give ABC the real one.
+export ABC_CLOCK_PERIOD_IN_PS = 166667
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ------------------------------------------------------------------------------
+# Floorplan and placement
+# ------------------------------------------------------------------------------
+export CORE_UTILIZATION  = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 4
+export PLACE_DENSITY     = 0.60
+
+# ------------------------------------------------------------------------------
+# Repair
+# ------------------------------------------------------------------------------
+# Repair sees both corners in one session and the bench one at a time, so
+# leave 0.2 ns either way.
+export HOLD_SLACK_MARGIN  = 0.2
+export SETUP_SLACK_MARGIN = 0.2
+export TNS_END_PERCENT    = 100
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+export NUM_CORES = 2

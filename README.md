@@ -5,28 +5,58 @@ numeral-sar is a 10-bit, 500 kS/s single-ended SAR ADC for a microcontroller on 
 ## 1 Block diagram
 
 ```
-  vin ──[sampler]── CIN ─┐                                  ┌── precharge PMOS ── vref
-                         │                                  │
-  main C6..C1, CR ───────┴──────────── TOP ─────────────────┴── preamp ── latch ── cmp, ready
-  bridge CB ── SUBTOP ── sub S4..S1          vref ── RC ───────┘   │
-  coupling CC ── CALTOP ── cal K6..K1                            bias
+  vin ──[sampler]── CIN ─┐                                   ┌── precharge PMOS ── vref
+                         │                                   │
+  main C6..C1, CR ───────┴───────────── TOP ─────────────────┴── preamp ── latch ── cmp, ready
+  bridge CB ── SUBTOP ── sub S4..S1           vref ── RC, held ──┘   │
+  coupling CC ── CALTOP ── cal K6..K1                              bias
   plate drivers (inverters from vref) on every bottom plate but CIN
 
   controller (SystemVerilog) ── kit buffers ── phases and plate codes
                              ── error words, final adder ── data[9:0], raw[11:0], valid
 ```
 
-## 2 Results
+Each conversion makes twelve decisions: C6 to C1, the redundant unit CR, the sub-DAC S4 to S1 and a half-LSB trial of the cal DAC's K2. Each main capacitor and CR is measured at power-up against the capacitors below it, twice with the precharge order swapped, and its error word is stored with two fractional bits. Correction words with one fractional bit are rounded once from the full-precision mean and chained through CR.
 
-The table lists every row of the specification with its figure, the run that made it and its view. A row not yet met is listed in signoff/pending with its reason.
+## 2 Blocks
+
+One block is one file. The converter's top level is cells/numeral_sar.sp, with the controller under d_cosim in Icarus.
+
+| block | file | bench |
+|---|---|---|
+| sampler | cells/sampler.sp | benches/blocks/sampler.sp |
+| preamplifier | cells/preamp.sp | benches/blocks/preamp.sp, benches/comparator_noise.sp |
+| latch | cells/latch.sp | benches/blocks/latch.sp |
+| bias | cells/bias.sp | benches/startup.sp |
+| comparator | cells/comparator.sp | (level above preamplifier, latch and bias) |
+| capacitor array | cells/dac_array.sp, written by scripts/gen_dac_array.py | benches/converter.py |
+| top-plate switches | cells/top_switches.sp | benches/converter.py |
+| recovery timer | cells/recovery_timer.sp | benches/converter.py |
+| plate drivers | cells/plate_drivers.sp | benches/converter.py |
+| controller | rtl/sar_controller.sv, rtl/sar_correction.sv | tests/test_controller.py, benches/logic.py |
+
+## 3 Results
+
+Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), simulated by `signoff` with the kit's combined models. A row not met, or not yet run at every corner the specification asks for, stands in signoff/pending with its reason.
 
 | row | limit | figure | run and view |
 |---|---|---|---|
-| conversion_typical | at most 2 LSB | not measured yet | converter bench, transistors |
+| conversion_typical | at most 2 LSB | 0.53 LSB | converter bench at tt, transistors, schematic array |
+| code_error (tt only so far) | at most 2 LSB | 0.53 LSB | converter bench at tt, schematic array; the row needs the extracted array |
+| code_error_mismatch | at most 2 LSB | 0.26 to 0.61 LSB | converter bench at tt, 3 fixed-seed samples, schematic array |
+| word_error (tt only so far) | at most 0.5 LSB | 0.03 LSB | converter bench at tt, schematic array |
+| skewed_code_error | at most 2 LSB | 0.53 LSB | converter bench at tt on tests/cases/dac_array_skewed.sp |
+| skewed_word_error | at most 0.5 LSB | 0.31 LSB | converter bench at tt on the skewed array |
+| comparator_noise | at most 0.35 mV rms | 0.090 mV rms | .noise estimate of the preamplifier at ss_hot, schematic |
+| power | at most 220 uW | 172 uW | converter bench at tt: 72.5 uW analog and VREF, 99.9 uW controller from OpenSTA |
+| bias_startup | at most 10 us | about 1 us | start-up deck at every corner, schematic |
+| logic_reset | 0 unknown bits | 0 | Icarus reset test of the controller RTL |
 
-## 3 Commands
+The converter run at tt took 382 s of CPU on one thread, within the 10 minutes that each run may take. The DNL, INL and SNDR rows wait for the real-number model, and the flow rows for the controller's OpenROAD flow.
 
-Set up and run the whole converter at typical:
+## 4 Commands
+
+Set up and run the whole converter at typical (it prints the codes of the eight DC levels and the stored words):
 
     python3 -m pip install scipy pytest && make sim
 
@@ -36,6 +66,6 @@ Run the tests and the sign-off:
 
 `make test` runs the Python and Icarus tests and `signoff run` on every configuration in signoff/, side by side. `make blocks` runs each block bench at typical.
 
-## 4 Sign-off
+## 5 Sign-off
 
-The project needs the `signoff` command, which judges every row of signoff/numeral_sar.limits.toml (a copy of the locked limits) at its corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending, which CI prints.
+The project needs the `signoff` command, which judges every row of signoff/numeral_sar.limits.toml (a copy of the locked limits) and of signoff/calibration_range.toml at their corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending, which CI prints after the run.
