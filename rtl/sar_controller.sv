@@ -196,7 +196,10 @@ module sar_controller #(
     // ==========================================================================
 
     logic [5:0] kept;
-    assign kept = {search[6:2], ~cmp};
+    logic       begin_estimation;
+
+    assign kept             = {search[6:2], ~cmp};
+    assign begin_estimation = (mode == BIAS && bias_count == 7'(BIAS_CYCLES - 1)) || (mode == IDLE && cal_pending);
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -239,18 +242,7 @@ module sar_controller #(
 
                 // --------------------------------------------------------------
                 BIAS: begin
-                    if (bias_count < 7'(BIAS_CYCLES - 1)) begin
-                        bias_count <= bias_count + 7'd1;
-                    end else begin
-                        mode        <= MEASURE;
-                        cycle       <= 4'd0;
-                        capacitor   <= '0;
-                        pair        <= '0;
-                        second      <= 1'b0;
-                        pairs_used  <= pairs_clipped;
-                        cal_pending <= 1'b0;
-                        for (int k = 0; k <= 6; k++) sum[k] <= '0;
-                    end
+                    if (!begin_estimation) bias_count <= bias_count + 7'd1;
                 end
 
                 // --------------------------------------------------------------
@@ -333,17 +325,7 @@ module sar_controller #(
 
                 // --------------------------------------------------------------
                 IDLE: begin
-                    if (cal_pending) begin
-                        mode        <= MEASURE;
-                        cycle       <= 4'd0;
-                        capacitor   <= '0;
-                        pair        <= '0;
-                        second      <= 1'b0;
-                        pairs_used  <= pairs_clipped;
-                        cal_pending <= 1'b0;
-                        cal_done    <= 1'b0;
-                        for (int k = 0; k <= 6; k++) sum[k] <= '0;
-                    end else if (start) begin
+                    if (!begin_estimation && start) begin
                         // The first strobe only provides the ready that opens tracking
                         mode          <= CONVERT;
                         cycle         <= 4'd11;
@@ -393,6 +375,19 @@ module sar_controller #(
 
                 default: mode <= IDLE;
             endcase
+
+            // Estimation after the bias wait, and again on request
+            if (begin_estimation) begin
+                mode        <= MEASURE;
+                cycle       <= 4'd0;
+                capacitor   <= '0;
+                pair        <= '0;
+                second      <= 1'b0;
+                pairs_used  <= pairs_clipped;
+                cal_pending <= 1'b0;
+                cal_done    <= 1'b0;
+                for (int k = 0; k <= 6; k++) sum[k] <= '0;
+            end
         end
     end
 

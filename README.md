@@ -33,26 +33,31 @@ One block is one file. The converter's top level is cells/numeral_sar.sp, with t
 | top-plate switches | cells/top_switches.sp | benches/converter.py |
 | recovery timer | cells/recovery_timer.sp | benches/converter.py |
 | plate drivers | cells/plate_drivers.sp | benches/converter.py |
-| controller | rtl/sar_controller.sv, rtl/sar_correction.sv | tests/test_controller.py, benches/logic.py |
+| controller | rtl/sar_controller.sv, rtl/sar_correction.sv | tests/test_controller.py, benches/logic.py, benches/flow.py |
 
 ## 3 Results
 
-Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), simulated by `signoff` with the kit's combined models. A row not met, or not yet run at every corner the specification asks for, stands in signoff/pending with its reason.
+Every analog figure below comes from the schematic with estimated wire loads (no block is drawn yet), simulated by `signoff` with the kit's combined models. The flow rows come from the routed controller. A row not met, or not yet run at every corner the specification asks for, stands in signoff/pending with its reason.
 
 | row | limit | figure | run and view |
 |---|---|---|---|
 | conversion_typical | at most 2 LSB | 0.53 LSB | converter bench at tt, transistors, schematic array |
-| code_error (tt only so far) | at most 2 LSB | 0.53 LSB | converter bench at tt, schematic array; the row needs the extracted array |
-| code_error_mismatch | at most 2 LSB | 0.26 to 0.61 LSB | converter bench at tt, 3 fixed-seed samples, schematic array |
-| word_error (tt only so far) | at most 0.5 LSB | 0.03 LSB | converter bench at tt, schematic array |
-| skewed_code_error | at most 2 LSB | 0.53 LSB | converter bench at tt on tests/cases/dac_array_skewed.sp |
-| skewed_word_error | at most 0.5 LSB | 0.31 LSB | converter bench at tt on the skewed array |
+| code_error | at most 2 LSB | 0.47 to 0.53 LSB over tt, ss_hot, ss_cold, ff_hot | converter bench at each corner, schematic array (the row asks for the extracted array) |
+| code_error_mismatch | at most 2 LSB | 0.36 to 0.56 LSB | converter bench at tt, 3 fixed-seed samples, schematic array |
+| word_error | at most 0.5 LSB | 0.03 (tt) to 0.47 LSB (ff_hot) | converter bench at each corner, schematic array |
+| skewed_code_error | at most 2 LSB | 0.26 to 0.53 LSB over the four corners | converter bench on tests/cases/dac_array_skewed.sp |
+| skewed_word_error | at most 0.5 LSB | 0.22 to 0.31 LSB over the four corners | converter bench on the skewed array |
 | comparator_noise | at most 0.35 mV rms | 0.090 mV rms | .noise estimate of the preamplifier at ss_hot, schematic |
-| power | at most 220 uW | 172 uW | converter bench at tt: 72.5 uW analog and VREF, 99.9 uW controller from OpenSTA |
-| bias_startup | at most 10 us | about 1 us | start-up deck at every corner, schematic |
+| power | at most 220 uW | 172 uW | converter bench at tt: 72.5 uW supply and VREF, 99.9 uW controller from OpenSTA |
+| bias_startup | at most 10 us | 0.92 to 1.01 us over the four corners | start-up deck, schematic |
 | logic_reset | 0 unknown bits | 0 | Icarus reset test of the controller RTL |
+| flow_setup | at least 0 ns | 2.30 ns | routed controller, slow corner, 5% derate |
+| flow_hold | at least 0 ns | 0.20 ns | routed controller, fast corner, 5% derate |
+| flow_violations | 0 | 0 | routed controller, routing and DRC |
 
-The converter run at tt took 382 s of CPU on one thread, within the 10 minutes that each run may take. The DNL, INL and SNDR rows wait for the real-number model, and the flow rows for the controller's OpenROAD flow.
+All figures are from the CI run of this tree on a clean clone. The DNL, INL, SNDR, model agreement and logic bench rows wait for the real-number model. The word error at ff_hot leaves 0.03 LSB of margin: every word reads about 0.2 LSB high there, for a reason not yet found, and this stands in signoff/pending.
+
+A converter run at tt took 382 s of CPU on one thread when run alone, within the 10 minutes that each run may take. In CI the eleven converter runs and the flow share the cores, each converter run then takes 650 to 800 s, and the whole of .ci/run took 15 minutes on 8 cores.
 
 ## 4 Commands
 
