@@ -51,13 +51,13 @@ Every analog figure below comes from the schematic with estimated wire loads (no
 | power | at most 220 uW | 172 uW | converter bench at tt: 72.5 uW supply and VREF, 99.9 uW controller from OpenSTA |
 | bias_startup | at most 10 us | 0.92 to 1.01 us over the four corners | start-up deck, schematic |
 | logic_reset | 0 unknown bits | 0 | Icarus reset test of the controller RTL |
-| flow_setup | at least 0 ns | 2.30 ns | routed controller, slow corner, 5% derate |
-| flow_hold | at least 0 ns | 0.20 ns | routed controller, fast corner, 5% derate |
+| flow_setup | at least 0 ns | 2.05 ns | routed controller, slow corner, 5% derate |
+| flow_hold | at least 0 ns | 0.19 ns | routed controller, fast corner, 5% derate |
 | flow_violations | 0 | 0 | routed controller, routing and DRC |
 
 All figures are from the CI run of this tree on a clean clone. The DNL, INL, SNDR, model agreement and logic bench rows wait for the real-number model. The word error at ff_hot leaves 0.03 LSB of margin: every word reads about 0.2 LSB high there, for a reason not yet found, and this stands in signoff/pending.
 
-A converter run at tt took 382 s of CPU on one thread when run alone, within the 10 minutes that each run may take. In CI the eleven converter runs and the flow share the cores, each converter run then takes 650 to 800 s, and the whole of .ci/run took 15 minutes on 8 cores.
+A converter run at tt took 382 s of CPU on one thread when run alone, within the 10 minutes that each run may take. In CI the eleven converter runs and the flow share the cores, each converter run then takes 650 to 800 s, and the whole of .ci/run took 16 minutes on 8 cores.
 
 ## 4 Commands
 
