@@ -21,12 +21,10 @@ FIRST_EDGE  = 20.0              # ns, first rising clock edge
 RESET_NS    = 300.0             # rst_n released
 BIAS_CYCLES = 60
 PAIRS       = 1
-LSB_VOLTS   = 1.2 / 1024        # at the input, for the printed offsets
 
 # Eight DC levels: both ends of the range and either side of the C5 and C6 transitions
 LEVELS = (0.010, 0.280, 0.296, 0.586, 0.598, 0.890, 0.904, 1.190)
 
-PLATES = measure.PLATES
 DATA   = [f"data{index}" for index in range(9, -1, -1)]
 RAW    = [f"raw{index}" for index in range(11, -1, -1)]
 WORD   = [f"word{index}" for index in range(7, -1, -1)]
@@ -233,15 +231,6 @@ def analyse(rows, times):
     return conversions[:len(LEVELS)], stored
 
 
-def figures_from_log(text):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
-        if match:
-            values[match.group(1)] = float(match.group(2))
-    return values
-
-
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -265,7 +254,7 @@ def main():
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}; see {folder / 'converter.log'}")
 
-    values = figures_from_log(result.stdout)
+    values = measure.printed_figures(result.stdout)
     needed = ("subtop_low", "subtop_high", "caltop_low", "caltop_high", "supply_current", "reference_current",
               "top_at_sample2", "top_at_sample5", "stored_at_sample2", "stored_at_sample5")
     missing = [name for name in needed if name not in values]
@@ -291,7 +280,7 @@ def main():
     converter_uw = -(values["supply_current"] * vdd + values["reference_current"] * vref) * 1e6
 
     print(f"note: pairs P = {PAIRS}; ngspice devices are silent in transient, so one pair suffices")
-    print(f"note: run took {elapsed:.0f} s of CPU on one thread")
+    print(f"note: ngspice run took {elapsed:.0f} s of wall time on one thread")
     for level, (_, data, raw) in zip(LEVELS, conversions):
         print(f"note: level {level:.3f} V  code {data:4d}  raw {raw:012b}")
     for name in measure.CAPACITOR_NAMES:

@@ -67,4 +67,6 @@ def controller_power(stimulus, from_ns, to_ns, folder, netlist=ROOT / "build/rtl
     if match is None:
         raise PowerError(f"no Total line in the power report; see {folder / 'sta_power.log'}")
     annotated = re.search(r"Annotated\s+(\d+)\s+pin activities", report)
+    if annotated is None or int(annotated.group(1)) == 0:
+        raise PowerError(f"no pin activity read from the replay; see {folder / 'sta_power.log'}")
     return float(match.group(4)) * 1e6, report

@@ -8,8 +8,10 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
+from numeral_sar.reference import CAPACITORS, PLATES
+
 CODES = 1024
-CAPACITOR_NAMES = ("c6", "c5", "c4", "c3", "c2", "c1", "cr")
+CAPACITOR_NAMES = CAPACITORS
 
 
 class MeasurementError(ValueError):
@@ -69,8 +71,6 @@ def code_error(levels, codes):
 # ------------------------------------------------------------------------------
 # Plate weights of the array under test
 # ------------------------------------------------------------------------------
-PLATES = ("main6", "main5", "main4", "main3", "main2", "main1", "redundant",
-          "sub4", "sub3", "sub2", "sub1", "cal6", "cal5", "cal4", "cal3", "cal2", "cal1")
 ARRAY_PORTS = ("top cin_bottom main6 main5 main4 main3 main2 main1 redundant "
                "subtop sub4 sub3 sub2 sub1 caltop cal6 cal5 cal4 cal3 cal2 cal1 vss")
 STEP_NS = 20
@@ -108,11 +108,8 @@ def plate_weights(header, netlist, folder, ngspice="ngspice"):
         raise MeasurementError(f"plate weight run failed: {error}") from None
     (folder / "weights.log").write_text(result.stdout + result.stderr)
 
-    weights = {}
-    for line in result.stdout.splitlines():
-        match = re.match(r"^weight_(\w+) = ([-+0-9.eE]+)$", line.strip())
-        if match:
-            weights[match.group(1)] = float(match.group(2))
+    weights = {name[len("weight_"):]: value for name, value in printed_figures(result.stdout).items()
+               if name.startswith("weight_")}
     missing = [plate for plate in PLATES if plate not in weights]
     if result.returncode != 0 or missing:
         raise MeasurementError(f"plate weight run gave no weight for {', '.join(missing) or 'some plates'}; "
@@ -120,6 +117,16 @@ def plate_weights(header, netlist, folder, ngspice="ngspice"):
     if min(weights.values()) <= 0:
         raise MeasurementError("plate weight run gave a weight that is not positive")
     return weights
+
+
+def printed_figures(text):
+    """Values of the 'name = number' lines that an ngspice deck echoed."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^(\w+) = ([-+0-9.eE]+)$", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
 
 
 def expected_errors(weights):
