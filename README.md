@@ -57,7 +57,7 @@ Every analog figure below comes from the schematic with estimated wire loads (no
 
 All figures are from the CI run of this tree on a clean clone. The DNL, INL, SNDR, model agreement and logic bench rows wait for the real-number model. The word error at ff_hot leaves 0.03 LSB of margin: every word reads about 0.2 LSB high there, for a reason not yet found, and this stands in signoff/pending.
 
-A converter run at tt took 382 s of wall time on one thread when run alone, within the 10 minutes that each run may take. In CI the eleven converter runs and the flow share the cores, each converter run then takes 650 to 800 s, and the whole of .ci/run took 16 minutes on 8 cores.
+A converter run at tt took 382 s of wall time on one thread when run alone, within the 10 minutes that each run may take. In CI the eleven converter runs and the flow share the cores, each converter run then takes 650 to 800 s, and the whole of .ci/run took 16 to 17 minutes on 8 cores.
 
 ## 4 Commands
 
