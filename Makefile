@@ -1,24 +1,36 @@
 # ==============================================================================
 # Makefile    numeral-sar build, simulation and tests
 # ==============================================================================
-PYTHON  ?= python3
+PYTHON3 ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS  := $(wildcard benches/blocks/*.toml)
 RTL     := rtl/sar_controller.sv rtl/sar_correction.sv
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all rtl sim blocks test pytest signoff clean
+.PHONY: all venv rtl sim blocks crossings balance test pytest signoff clean
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # What the benches need
 # ------------------------------------------------------------------------------
-all: cells/dac_array.sp tests/cases/dac_array_skewed.sp rtl
+all: venv cells/dac_array.sp tests/cases/dac_array_skewed.sp rtl
 
-cells/dac_array.sp: scripts/gen_dac_array.py
+cells/dac_array.sp: scripts/gen_dac_array.py $(VENV)/installed
 	$(PYTHON) scripts/gen_dac_array.py > $@
 
-tests/cases/dac_array_skewed.sp: scripts/gen_dac_array.py
+tests/cases/dac_array_skewed.sp: scripts/gen_dac_array.py $(VENV)/installed
 	$(PYTHON) scripts/gen_dac_array.py --skewed > $@
 
 rtl: build/rtl/sar_controller.vvp build/rtl/sar_controller_netlist.v
@@ -46,6 +58,26 @@ blocks: all
 	  bench=$$(basename $$config .toml); \
 	  $(SIGNOFF) sim $$config $$bench --corner tt || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Block benches at the crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+CROSSINGS := ff_hot_low,ff_cold_high,ss_hot_high,ss_passives_low,ff_passives_high,ss_cold
+
+crossings: all
+	@status=0; for pair in sampler:sampler preamp:preamp latch:latch bias:startup; do \
+	  config=$${pair%%:*}; bench=$${pair##*:}; \
+	  $(SIGNOFF) sim benches/blocks/$$config.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2 \
+	    --out build/crossings/$$config || status=1; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# C6's search balance at ff_hot with reltol 1e-5, outside CI
+# ------------------------------------------------------------------------------
+balance: all
+	CONVERTER_RELTOL=1e-5 $(SIGNOFF) sim signoff/numeral_sar.toml converter --corner ff_hot --samples 0 \
+	  --out build/balance
+	@grep -h "^note:" build/balance/spec/converter/ff_hot/command.log
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off, side by side

@@ -63,7 +63,9 @@ A converter run at tt took 382 s of wall time on one thread when run alone, with
 
 Set up and run the whole converter at typical (it prints the codes of the eight DC levels and the stored words):
 
-    python3 -m pip install scipy pytest && make sim
+    make sim
+
+`make` first builds a Python virtual environment in build/venv from requirements.txt (numpy, scipy, pytest) with whatever `python3` comes first on PATH, or the one named by `make PYTHON3=...`. Every script and bench runs in it.
 
 Run the tests and the sign-off:
 
