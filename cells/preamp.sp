@@ -9,6 +9,10 @@
 * cannot charge. The second stage's own offset stays, divided by the
 * first stage's gain.
 
+* The two load capacitors set nearly equal poles, near 9 ns each at ss_hot.
+* For the same noise bandwidth they settle to 0.05 LSB sooner than a single
+* dominant pole, which the decisions after CR need.
+
 * The reference low-pass holds its capacitor while autozero is low. A plain
 * RC leaks the charge that the pair kicks onto it in a large decision and
 * gives it back over its own time constant: with 190 kOhm and 2 pF it left
@@ -16,14 +20,18 @@
 * gets the charge back when the pair rebalances, and its value at the
 * sampling instant is stored with the offset.
 
+* The tracking kick also reaches the held node through the pair, and the
+* first stage must follow its recovery before the sampling instant. The
+* filter's resistor is therefore short and its switch wide.
+
 .subckt preamp top vref outp outn autozero short nbias vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference low-pass and hold
 * ------------------------------------------------------------------------------
-xrfilter   vref          vref_rc                     vss  sky130_fd_pr__res_high_po_0p35 l=3 $ 3.5 kOhm: tau near 15 ns with the switch, settled before sampling
-xhold      vref_rc       autozero_n    vref_filtered vref sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35 ad=0.58  as=0.58  pd=4.58 ps=4.58 $ well on vref: no junction bias at the held level
-xholddummy vref_filtered autozero_late vref_filtered vref sky130_fd_pr__pfet_01v8_lvt w=1.3 l=0.35 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ turns on after xhold opens and takes back its charge; most of it lands on the capacitor side, so wider than half
+xrfilter   vref          vref_rc                     vss  sky130_fd_pr__res_high_po_0p35 l=1 $ 2.5 kOhm
+xhold      vref_rc       autozero_n    vref_filtered vref sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ well on vref: no junction bias at the held level
+xholddummy vref_filtered autozero_late vref_filtered vref sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ turns on after xhold opens and takes back its charge; most of it lands on the capacitor side, so wider than half
 xcfilter0  vref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 4 x 0.49 pF: keeps the tail's noise off the held gate
 xcfilter1  vref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 xcfilter2  vref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
@@ -42,8 +50,8 @@ xinvlaten  autozero_late autozero_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
-xm1top first_n top           tail1 vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ near weak inversion for gm; area for flicker noise
-xm1ref first_p vref_filtered tail1 vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to xm1top
+xm1top first_n top           tail1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ deep weak inversion for gm/Id; 32 um2 for flicker noise
+xm1ref first_p vref_filtered tail1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matched to xm1top
 xr1p   vdd first_p vss sky130_fd_pr__res_high_po_0p35 l=24                  $ 23 kOhm: 0.3 V drop keeps overdrive swings small, gain near 6
 xr1n   vdd first_n vss sky130_fd_pr__res_high_po_0p35 l=24                  $ matched to xr1p
 
@@ -62,9 +70,9 @@ xt1_10 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 xt1_11 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt1_12 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* band limit, with the coupling path
-xc1p first_p vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 77 fF: tau near 3 ns, 11 ns with the coupling capacitor in autozero
-xc1n first_n vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* band limit
+xc1p first_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 206 fF: first pole
+xc1n first_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * output short
 xs1n first_p short   first_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm against 2 x 23 kOhm
@@ -101,8 +109,8 @@ xt2_2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xt2_3 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * band limit
-xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 77 fF plus the latch: tau near 13 ns
-xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 43 fF plus the latch: second pole
+xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 * output short
 xs2n outp short   outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same switch as the first stage
