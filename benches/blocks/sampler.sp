@@ -46,7 +46,7 @@ cplate plate 0 38f $ met3 plate to substrate, from the array estimate
 .control
 save v(source) v(vin) v(bottom) v(track) v(clamp) v(vdd) v(vdd_buffer)
 + v(xdut.track_n) v(xdut.discharge) v(xdut.release_high) v(xdut.release_low)
-+ v(xdut.gate) v(xdut.pgate) v(xdut.boost_top) v(xdut.boost_bottom) v(xdut.middle)
++ v(xdut.gate) v(xdut.pgate) v(xdut.boost_top) v(xdut.boost_bottom) v(xdut.middle) v(xdut.hold)
 + i(vsupply) i(vbuffer) i(vsense)
 tran 0.1n 6.1u
 
@@ -110,41 +110,101 @@ let buffer_uw = buffer_w*1e6
 let supply_uw = sampler_uw + buffer_uw
 
 * terminal voltages of every device
+* Four terminals a device, bulk included. Capacitors and the p-wells over
+* their deep n-well (on vdd) repeat their two nodes.
+set devices = ( track_p track_n release_p release_p_slow release_n release_n_slow
++ release_high_rail release_low_rail boost_cap charge_low charge_high boost
++ pgate_high pgate_n pgate_p gate_cascode gate_low gate_hold_upper gate_hold_lower
++ middle_high middle_cap input switch clamp switch_well cascode_well )
+set terminals = (
++ xdut.track_n       track              vdd                vdd
++ xdut.track_n       track              ground             ground
++ xdut.discharge     track              xdut.release_high  vdd
++ xdut.release_high  ground             vdd                vdd
++ xdut.discharge     track              xdut.release_low   ground
++ xdut.release_low   vdd                ground             ground
++ xdut.release_high  xdut.track_n       vdd                vdd
++ xdut.release_low   xdut.track_n       ground             ground
++ xdut.boost_top     xdut.boost_bottom  xdut.boost_top     xdut.boost_bottom
++ xdut.boost_bottom  xdut.discharge     ground             ground
++ xdut.boost_top     xdut.gate          vdd                xdut.boost_top
++ xdut.gate          xdut.pgate         xdut.boost_top     xdut.boost_top
++ xdut.pgate         track              vdd                vdd
++ xdut.pgate         track              xdut.boost_bottom  ground
++ xdut.pgate         xdut.track_n       xdut.boost_bottom  vdd
++ xdut.gate          vdd                xdut.middle        xdut.middle
++ xdut.middle        xdut.track_n       ground             ground
++ xdut.middle        xdut.discharge     xdut.hold          xdut.boost_bottom
++ xdut.hold          xdut.track_n       xdut.boost_bottom  xdut.boost_bottom
++ xdut.middle        xdut.track_n       vdd                vdd
++ xdut.middle        vdd                xdut.middle        vdd
++ xdut.boost_bottom  xdut.gate          vin                xdut.boost_bottom
++ bottom             xdut.gate          vin                xdut.boost_bottom
++ bottom             clamp              ground             ground
++ xdut.boost_bottom  vdd                xdut.boost_bottom  vdd
++ xdut.middle        vdd                xdut.middle        vdd )
+set first_terminal  = ( 1 1 1 2 2 3 )
+set second_terminal = ( 2 3 4 3 4 4 )
+
+* limit of both terminal_voltage rows
+set terminal_limit = 1.98
+
 define hi(ta,tb) ((ta)+(tb)+abs((ta)-(tb)))/2
 define lo(ta,tb) ((ta)+(tb)-abs((ta)-(tb)))/2
-define spread(ta,tb,tc,td) (hi(hi(ta,tb),hi(tc,td))-lo(lo(ta,tb),lo(tc,td)))
-let gnd = 0*v(vdd)
-let s_track_p        = spread(v(xdut.track_n), v(track), v(vdd), v(vdd))
-let s_track_n        = spread(v(xdut.track_n), v(track), gnd, gnd)
-let s_release_p      = spread(v(xdut.discharge), v(track), v(xdut.release_high), v(vdd))
-let s_release_p_slow = spread(v(xdut.release_high), gnd, v(vdd), v(vdd))
-let s_release_n      = spread(v(xdut.discharge), v(track), v(xdut.release_low), gnd)
-let s_release_n_slow = spread(v(xdut.release_low), v(vdd), gnd, gnd)
-let s_boost_cap      = abs(v(xdut.boost_top) - v(xdut.boost_bottom))
-let s_charge_low     = spread(v(xdut.boost_bottom), v(xdut.discharge), gnd, gnd)
-let s_charge_high    = spread(v(xdut.boost_top), v(xdut.gate), v(vdd), v(xdut.boost_top))
-let s_boost          = spread(v(xdut.gate), v(xdut.pgate), v(xdut.boost_top), v(xdut.boost_top))
-let s_pgate_high     = spread(v(xdut.pgate), v(track), v(vdd), v(vdd))
-let s_pgate_n        = spread(v(xdut.pgate), v(track), v(xdut.boost_bottom), gnd)
-let s_pgate_p        = spread(v(xdut.pgate), v(xdut.track_n), v(xdut.boost_bottom), v(vdd))
-let s_gate_cascode   = spread(v(xdut.gate), v(vdd), v(xdut.middle), v(xdut.middle))
-let s_gate_low       = spread(v(xdut.middle), v(xdut.track_n), gnd, gnd)
-let s_middle_high    = spread(v(xdut.middle), v(xdut.track_n), v(vdd), v(vdd))
-let s_input          = spread(v(xdut.boost_bottom), v(xdut.gate), v(vin), v(xdut.boost_bottom))
-let s_switch         = spread(v(bottom), v(xdut.gate), v(vin), v(xdut.boost_bottom))
-let s_clamp          = spread(v(bottom), v(clamp), gnd, gnd)
+let ground = 0*v(vdd)
 let max_terminal_v = 0
-let worst_spread = gnd
 set worst_device = none
-foreach device track_p track_n release_p release_p_slow release_n release_n_slow boost_cap charge_low charge_high boost pgate_high pgate_n pgate_p gate_cascode gate_low middle_high input switch clamp
+set worst_first = none
+set worst_second = none
+set spreads = ( )
+let index = 0
+foreach device $devices
+  let base = 4*index
+  let slot = base + 1
+  set node = $terminals[$&slot]
+  let term1 = $node
+  let slot = base + 2
+  set node = $terminals[$&slot]
+  let term2 = $node
+  let slot = base + 3
+  set node = $terminals[$&slot]
+  let term3 = $node
+  let slot = base + 4
+  set node = $terminals[$&slot]
+  let term4 = $node
+  let s_$device = hi(hi(term1,term2),hi(term3,term4)) - lo(lo(term1,term2),lo(term3,term4))
+  set spreads = ( $spreads s_$device )
   let peak = vecmax(s_$device)
-  let worst_spread = hi(worst_spread, s_$device)
   echo terminal spread of $device: $&peak V
   if peak > max_terminal_v
     let max_terminal_v = peak
     set worst_device = $device
+    let pair_peak = -1
+    let pair = 1
+    repeat 6
+      set first = $first_terminal[$&pair]
+      set second = $second_terminal[$&pair]
+      let across = vecmax(abs(term$first - term$second))
+      if across > pair_peak
+        let pair_peak = across
+        let slot = base + $first
+        set worst_first = $terminals[$&slot]
+        let slot = base + $second
+        set worst_second = $terminals[$&slot]
+      end
+      let pair = pair + 1
+    end
   end
+  let index = index + 1
 end
+let terminal_margin_mv = 1000*($terminal_limit - max_terminal_v)
+
+* The phase inputs come from kit buffers, whose own edges carry track and
+* clamp beyond the rails. Whatever they reach sets a floor for every device
+* with a gate on them.
+let phase_overshoot = hi(hi(v(track) - v(vdd), -v(track)), hi(v(clamp) - v(vdd), -v(clamp)))
+set spreads = ( $spreads phase_overshoot )
+let phase_overshoot_mv = 1000*vecmax(phase_overshoot)
 
 * forward bias of the junctions in the switch p-well
 let forward = hi(v(xdut.boost_bottom) - v(bottom), v(xdut.boost_bottom) - v(vin))
@@ -157,7 +217,9 @@ echo ron_ohm = $&ron_ohm
 echo gate_drive_v = $&gate_drive_v
 echo off_ns = $&off_ns
 echo max_terminal_v = $&max_terminal_v
-echo worst device: $worst_device
+echo terminal_margin_mv = $&terminal_margin_mv
+echo worst terminal pair: $worst_device between $worst_first and $worst_second
+echo phase_overshoot_mv = $&phase_overshoot_mv
 echo forward_bias_v = $&forward_bias_v
 echo sampler_uw = $&sampler_uw
 echo buffer_uw = $&buffer_uw
@@ -166,7 +228,24 @@ echo clamp_30ns_mv = $&clamp_30ns_mv
 
 * The same stress without edge kicks: the largest spread that lasts 0.3 ns,
 * on a 0.1 ns grid.
-linearize worst_spread
+linearize $spreads
+let worst_spread = 0*phase_overshoot
+let max_held_device_v = -1
+set held_device = none
+foreach device $devices
+  let worst_spread = hi(worst_spread, s_$device)
+  let held = s_$device
+  repeat 3
+    let last = length(held) - 1
+    let before = length(held) - 2
+    let held = lo(held[0,$&before], held[1,$&last])
+  end
+  let peak = vecmax(held)
+  if peak > max_held_device_v
+    let max_held_device_v = peak
+    set held_device = $device
+  end
+end
 let held = worst_spread
 repeat 3
   let last = length(held) - 1
@@ -174,7 +253,18 @@ repeat 3
   let held = lo(held[0,$&before], held[1,$&last])
 end
 let max_held_terminal_v = vecmax(held)
+let held_margin_mv = 1000*($terminal_limit - max_held_terminal_v)
+let held = phase_overshoot
+repeat 3
+  let last = length(held) - 1
+  let before = length(held) - 2
+  let held = lo(held[0,$&before], held[1,$&last])
+end
+let phase_held_overshoot_mv = 1000*vecmax(held)
 echo max_held_terminal_v = $&max_held_terminal_v
+echo held_margin_mv = $&held_margin_mv
+echo worst held device: $held_device
+echo phase_held_overshoot_mv = $&phase_held_overshoot_mv
 .endc
 
 .end
