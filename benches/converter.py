@@ -30,7 +30,8 @@ RAW    = [f"raw{index}" for index in range(11, -1, -1)]
 WORD   = [f"word{index}" for index in range(7, -1, -1)]
 SELECT = ["word_select2", "word_select1", "word_select0"]
 INPUTS = ["clk", "rst_n", "xconverter.cmp_d", "xconverter.ready_d"]
-EVENTS = ["valid", "cal_done"] + DATA + RAW + WORD + SELECT + ["xconverter.track_d"] + INPUTS
+CAL    = [f"xconverter.cal{index}_d" for index in range(6, 0, -1)]
+EVENTS = ["valid", "cal_done"] + DATA + RAW + WORD + SELECT + ["xconverter.track_d"] + INPUTS + CAL
 
 
 class BenchError(RuntimeError):
@@ -53,7 +54,11 @@ def schedule():
     divide_start = measure_start + 9 * (measurements - 1) + 8
     idle = divide_start + 14 * 14
     first_sample = idle + 1
+    # measure_start opens C6's first precharge, and the last trial of each
+    # search stands until the reset cycle six cycles after it
+    search_ends = [falling_edge(measure_start + 9 * index + 7) - 1 for index in range(2)]
     return {"measure_start": falling_edge(measure_start), "divide_start": falling_edge(divide_start),
+            "search_ends": search_ends,
             "samples": [falling_edge(first_sample + 12 * index) for index in range(len(LEVELS))]}
 
 
@@ -83,6 +88,7 @@ def deck(header, netlist, vdd, vref, times, folder):
         f".include {ROOT / 'cells/comparator.sp'}",
         f".include {ROOT / 'cells/numeral_sar.sp'}",
         f".include {cells}",
+        *([f".options reltol={os.environ['CONVERTER_RELTOL']}"] if os.environ.get("CONVERTER_RELTOL") else []),
         f'.model sar_controller_cosim d_cosim simulation="ivlng" sim_args=["{ROOT / "build/rtl/sar_controller.vvp"}"]',
         "",
         "* supplies and input, each through a real source impedance",
@@ -120,7 +126,7 @@ def deck(header, netlist, vdd, vref, times, folder):
         "+ " + " ".join(ports[16:]) + " numeral_sar",
         "",
         ".control",
-        "save i(vsupply) i(vreference) v(xconverter.subtop) v(xconverter.caltop) v(xconverter.top) "
+        "save i(vsupply) i(vreference) v(vref) v(xconverter.subtop) v(xconverter.caltop) v(xconverter.top) "
         "v(xconverter.xcomparator.outp) v(xconverter.xcomparator.outn)",
         f"tran 0.5n {stop:.3f}n",
         f"meas tran subtop_low min v(xconverter.subtop) {window}",
@@ -144,6 +150,11 @@ def deck(header, netlist, vdd, vref, times, folder):
         lines.append(f"let stored_at_sample{index} = outp_at_sample{index} - outn_at_sample{index}")
         lines.append(f'echo "top_at_sample{index} = $&top_at_sample{index}"')
         lines.append(f'echo "stored_at_sample{index} = $&stored_at_sample{index}"')
+    # TOP in microvolts from VREF, since meas keeps seven digits
+    lines.append("let top_uv = (v(xconverter.top) - v(vref)) * 1e6")
+    for index, moment in enumerate(times["search_ends"]):
+        lines.append(f"meas tran search_end{index} find top_uv at={moment:.3f}n")
+        lines.append(f'echo "search_end{index} = $&search_end{index}"')
     lines += [
         f"eprint {' '.join(EVENTS)} > {folder / 'events.txt'}",
         ".endc",
@@ -231,6 +242,36 @@ def analyse(rows, times):
     return conversions[:len(LEVELS)], stored
 
 
+def search_balance(rows, times, values, weights, vref):
+    """TOP at the end of C6's searches A and B, against the charge balance of the plate weights.
+
+    Both searches start from the same precharge, so their difference is free of
+    the precharge switch's injection: 2 (R6 - C6) plus the difference of the
+    cal plates standing at the end, in LSB.
+    """
+    lsb = 4 * sum(weights[f"cal{index}"] for index in range(1, 7)) / 63
+    def plates_at(moment):
+        before = [values for when, values in rows if when * 1e9 <= moment]
+        if not before:
+            raise BenchError(f"no events before {moment:.1f} ns")
+        return [before[-1][name] for name in CAL]
+
+    cal = []
+    for moment in times["search_ends"]:
+        bits = plates_at(moment)
+        if None in bits or bits[-1] != 1 or any(plates_at(moment + 10)):
+            raise BenchError(f"no search of C6 ends at {moment:.1f} ns (cal plates {bits}, then "
+                             f"{plates_at(moment + 10)})")
+        cal.append(bits)
+
+    rest = sum(weights[plate] for plate in measure.PLATES[1:6] + measure.PLATES[7:11])
+    plates = sum((first - second) * weights[f"cal{6 - position}"]
+                 for position, (first, second) in enumerate(zip(*cal)))
+    expected = (2 * (rest - weights["main6"]) + plates) / lsb
+    measured = (values["search_end0"] - values["search_end1"]) * 1e-6 / vref / lsb
+    return measured, expected
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -240,7 +281,7 @@ def main():
     if not (ROOT / "build/rtl/sar_controller.vvp").exists():
         raise BenchError("build/rtl/sar_controller.vvp is missing: run make")
 
-    weights = measure.plate_weights(header, netlist, folder)
+    weights, top_ff = measure.plate_weights(header, netlist, folder, vdd, vref)
     expected = measure.expected_errors(weights)
 
     times = schedule()
@@ -256,13 +297,15 @@ def main():
 
     values = measure.printed_figures(result.stdout)
     needed = ("subtop_low", "subtop_high", "caltop_low", "caltop_high", "supply_current", "reference_current",
-              "top_at_sample2", "top_at_sample5", "stored_at_sample2", "stored_at_sample5")
+              "top_at_sample2", "top_at_sample5", "stored_at_sample2", "stored_at_sample5",
+              "search_end0", "search_end1")
     missing = [name for name in needed if name not in values]
     if missing:
         raise BenchError(f"measures that did not run: {', '.join(missing)}")
 
     rows = read_events(folder / "events.txt", EVENTS)
     conversions, stored = analyse(rows, times)
+    balance_measured, balance_expected = search_balance(rows, times, values, weights, vref)
 
     # controller power from its gate netlist, replaying the same conversions
     stimulus = folder / "controller_inputs.txt"
@@ -285,6 +328,10 @@ def main():
         print(f"note: level {level:.3f} V  code {data:4d}  raw {raw:012b}")
     for name in measure.CAPACITOR_NAMES:
         print(f"note: word {name}  stored {stored[name]:+.2f} LSB  expected {expected[name]:+.3f} LSB")
+    print(f"note: TOP capacitance {top_ff:.1f} fF with the preamplifier and switches, from the plate weight run")
+    print(f"note: C6 searches A less B at their ends, TOP {balance_measured:+.3f} LSB against "
+          f"{balance_expected:+.3f} LSB from the plate weights, {balance_measured - balance_expected:+.3f} LSB "
+          f"of charge error")
     print(f"note: SUBTOP {values['subtop_low']:.3f} to {values['subtop_high']:.3f} V and CALTOP "
           f"{values['caltop_low']:.3f} to {values['caltop_high']:.3f} V in estimation")
     print(f"note: before sampling instants 3 and 6, TOP {values['top_at_sample2']:.6f} V and "

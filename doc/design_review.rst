@@ -5,7 +5,7 @@
 1 Design review
 ===============
 
-The plan was read twice against the specification before circuits were drawn, each time by readers who had no part in it. Every finding came with a worked failing case, and the plan carries every fix. The table below gives the case, its severity, the fix and the test or run that covers it in this tree.
+The plan was read three times against the specification before circuits were drawn, each time by readers who had no part in it. Every finding came with a worked failing case, and the plan carries every fix. The table below gives the case, its severity, the fix and the test or run that covers it in this tree.
 
 ==== ================================================ ======== ================================================ ================================================
 id   failing case                                     severity fix                                              covered by
@@ -36,13 +36,31 @@ R11  a positive CR residue cannot be corrected,       high     CR drawn 1 LSB sm
 R12  offset storage cannot settle after the tracking  high     both preamplifier stages shorted from the start  converter bench prints TOP before two sampling
      kick of up to 0.5 V at ss_cold                            of tracking until TOP is restored                instants after different codes; preamplifier
                                                                                                                 bench prints the kick residue
-R13  CB's met3 plate on TOP couples sub units         medium   CB turned round (capm on SUBTOP), only main,     array netlist has CB turned; placement rule
-     straight into TOP                                         CIN or dummies beside it                         and bit weights come with the drawn array
+R13  CB's met3 plate on TOP couples sub units         medium   CB turned round (capm on SUBTOP), only main,     placement map in layout/dac_array.tcl; drawn
+     straight into TOP                                         CIN or dummies beside it                         array's bit-weight row, every sub and cal bit
+                                                                                                                within 0.05 LSB of its weight, every corner
 R14  the CPU budget did not fit the runs              medium   converter bench prints power and agreement from  converter run time printed by the bench and
                                                                its own run; two signoff runs side by side       recorded in the README
 R15  correction words rounded twice                   low      round once from the full-precision mean          Icarus test against the software reference
 R16  independent half-LSB words fail at the kit's     medium   each main word rounded against CR's residue      Icarus test against the software reference;
      larger MIM mismatch                                       and chained                                      dnl row at every corner (model, later)
+R17  the placement rules could not all be met: too    high     only CIN and C6..C3 centred, C2, C1 and CR next  placement map in layout/dac_array.tcl; drawn
+     few sites next to the centre for the small                to the centre, sub and cal blocks common-        array's rows (largest residue, CR word, bit
+     groups and both DAC blocks                                centroid within themselves and side by side      weights) at every corner
+R18  a DNL ramp with decision noise fails a perfect   high     static DNL and INL from the noiseless conversion dnl and inl rows (model, later); a test of the
+     converter                                                 after a noisy calibration                        DNL code on an ideal quantizer
+R19  sub and cal plates couple straight into TOP      high     no TOP unit on a sub or cal unit's strip side,   drawn array's bit-weight row at every corner;
+     through the unit's strip and a met2 track under           no track under CB, CB joins TOP through a main   dnl row on the extracted array (model, later)
+     CB                                                        unit; bit limit 0.05 LSB of absolute weight
+R20  plate weights from the array alone miss the      medium   plate weights, TOP capacitance and expected      converter bench's plate weight run, with the
+     preamplifier and switch loads on TOP and SUBTOP           words from a run with the switches off and the   loads tested in tests/test_measure.py;
+                                                               biased preamplifier on TOP; CB sized from such a word_error
+                                                               run
+R21  an offset difference alone nearly fills the      medium   the noiseless model's input offset fitted to the model_agreement row (model, later)
+     agreement limit                                           transistor run's raw decisions
+R22  the default reltol leaves charge errors in       medium   converter benches run with reltol = 1e-4         word_error at every corner; the converter bench
+     estimation, C6 +0.5 LSB at ff_hot                                                                          prints C6's search balance against the plate
+                                                                                                                weights; make balance runs ff_hot at 1e-5
 ==== ================================================ ======== ================================================ ================================================
 
 2 Cases of the second review

@@ -30,13 +30,38 @@ F7   plain RC on the preamplifier's reference input   the input pair's kickback 
 F8   sampler switch bulk tied to its input would      the clamp grounds the bottom plate while vin     the switch's p-well follows the bootstrap
      forward-bias the bottom junction in hold         can be 1.2 V                                     capacitor's bottom plate: vin in tracking,
                                                                                                        ground in hold
-F9   codes 7 LSB low (code 8 at 0.01 V where 15 is    channel charge of the 30 um precharge PMOS       half-width dummy PMOS on TOP, driven the other
-     ideal) on the first converter run at tt           left on TOP at the sampling instant              way (code 15 at 0.01 V, converter bench at tt)
-F10  CALTOP dipped to -0.10 V at tt and -0.14 V at     a cal plate fell through its NMOS, with 1.8 V    every plate driver NMOS cut to a quarter of its
-     ss_cold in estimation                             of gate drive, faster than the next trial's      PMOS (CALTOP -0.01 V at tt, converter deck run
-                                                      plate rose through its PMOS from VREF            to 12.4 us); resets moved behind the timer's
+F9   codes 7 LSB low (code 8 at 0.01 V where 15 is    channel charge of the 30 um precharge PMOS left  half-width dummy PMOS on TOP, driven the other
+     ideal) on the first converter run at tt          on TOP at the sampling instant                   way (code 15 at 0.01 V, converter bench at tt)
+F10  CALTOP dipped to -0.10 V at tt and -0.14 V at    a cal plate fell through its NMOS, with 1.8 V of every plate driver NMOS cut to a quarter of its
+     ss_cold in estimation                            gate drive, faster than the next trial's plate   PMOS (CALTOP -0.01 V at tt, converter deck run
+                                                      rose through its PMOS from VREF                  to 12.4 us); resets moved behind the timer's
                                                                                                        late flag as well, which alone did not help
 F11  converter bench read a status word of 3 pairs,   the bench's three select sources switched a      select bits from one synchronous counter on the
-     not 1, through the read port                      fraction of a nanosecond apart, and the          clock, so every bit changes on one edge
+     not 1, through the read port                     fraction of a nanosecond apart, and the          clock, so every bit changes on one edge
                                                       controller's outputs followed the glitch
+F12  preamplifier took 92 ns at ss_hot to settle      one dominant output pole near 13.5 ns behind a 4 the two load capacitors set to nearly equal
+     within 0.05 LSB after the 15.5 LSB CR trial and  ns first pole                                    poles, about 9 ns each (77.1 ns, preamplifier
+     an 8 LSB input of the other sign, against the 83                                                  bench at ss_hot)
+     ns half cycle
+F13  with the first load at 10 by 10 um the kick      the slower first stage lagged the held           filter resistor shortened to 1 um and hold
+     residue rose to 0.063 LSB at ss_hot              reference's recovery from the tracking kick      switch doubled (0.030 LSB)
+F14  second load at 4.5 by 4.5 um gave 0.092 mV of    wider bandwidth with the 32 by 1 um input pair   input pair 64 by 0.5 um, same gate area (0.082
+     noise at ss_hot against 0.09 mV                                                                   mV, comparator_noise deck at ss_hot)
+F15  an RC between the second stage and the latch,    the ladder loaded the second stage's drain and   dropped
+     meant as a third pole, slowed settling to 165 ns moved its pole down to about 6 MHz
+F16  sampler at ff_hot put 2.050 V across a device    weakly held nodes kicked by the track edges:     idle delay node tied to its rail, middle held by
+     (2.010 V held for 0.3 ns) against 1.98 V         middle 70 mV over VDD at turn-off, the idle      a 35 fF capacitor and a wider pull-up
+                                                      delay nodes 40 mV under ground and 50 mV over
+                                                      VDD
+F17  sampler switch gate dipped 7 to 12 mV under      the gate couples to its p-well and to the bottom a stronger pair holds middle to boost_bottom, so
+     ground when boost_bottom was grounded and at the plate, and only the weak pull-down held it       the gate follows the p-well down
+     clamp edge
+F18  a 6 um charge PMOS left the turn-on dip          it turns off as the gate rises, so the bootstrap kept at 2 um
+     unchanged (1.989 V held)                         capacitor still feeds the gate
+F19  a 16 um charge NMOS grounded boost_bottom only 9 four times the gate load on the delay stage      8 um, with 1 and 4 um long devices in the delay
+     ns after track fell at ss_cold                                                                    stage
+F20  sampler still at 2.021 V (1.988 V held) at       the kit's buf_2 drivers of track and clamp       none within the limit; listed in signoff/pending
+     ff_hot, sampler bench                            overshoot VDD by 17 mV themselves, a floor near
+                                                      1.997 V; the rest is the pgate kick at the track
+                                                      edge and a 24 mV boost_bottom dip at turn-on
 ==== ================================================ ================================================ ================================================

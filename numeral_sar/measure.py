@@ -74,33 +74,69 @@ def code_error(levels, codes):
 ARRAY_PORTS = ("top cin_bottom main6 main5 main4 main3 main2 main1 redundant "
                "subtop sub4 sub3 sub2 sub1 caltop cal6 cal5 cal4 cal3 cal2 cal1 vss")
 STEP_NS = 20
+SETTLE_NS = 9
+TOP_STEP = 0.01
 
 
-def weights_deck(header, netlist):
-    """ngspice deck that steps each plate by 1 V in turn with TOP, SUBTOP and CALTOP floating."""
-    lines = ["* plate weights of dac_array", f".include {header}", f".include {netlist}",
+def weights_deck(header, netlist, vdd, vref):
+    """ngspice deck that steps each plate by 1 V in turn with TOP held at VREF.
+
+    Each plate's weight is the charge it pushes into TOP over the charge that a
+    TOP step of TOP_STEP draws, both with SUBTOP and CALTOP floating. The
+    converter's own loads stay on the nodes: the biased preamplifier on TOP,
+    the precharge switch and its dummy off as in a conversion, and the open
+    SUBTOP and CALTOP resets.
+    """
+    lines = ["* plate weights of dac_array with the converter's loads", f".include {header}", f".include {netlist}",
              f"xarray {ARRAY_PORTS.replace('vss', '0')} dac_array",
+             "",
+             "* loads as in a conversion; offset storage on for a clean operating point",
+             f"vsupply vdd 0 {vdd}",
+             f"vreference vref 0 {vref}",
+             "xbias nbias vdd 0 bias",
+             "xpreamp top vref outp outn vdd 0 nbias vdd 0 preamp",
+             "xswitches top subtop caltop vref 0 vdd 0 vdd vdd 0 top_switches",
              "vcin cin_bottom 0 0",
-             "rtop top 0 1e15", "rsubtop subtop 0 1e15", "rcaltop caltop 0 1e15"]
+             "",
+             "* SUBTOP and CALTOP start at ground, as after a reset",
+             "rsubtop subtop 0 1e15", "rcaltop caltop 0 1e15",
+             ".ic v(subtop)=0 v(caltop)=0"]
     for index, plate in enumerate(PLATES):
         edge = (index + 1) * STEP_NS
-        lines.append(f"v{plate} {plate} 0 pwl(0 0 {edge}n 0 {edge + 0.1}n 1)")
-    lines += [".control", f"tran 0.1n {(len(PLATES) + 1) * STEP_NS}n uic"]
+        back = edge + SETTLE_NS + 1
+        lines.append(f"v{plate} {plate} 0 pwl(0 0 {edge}n 0 {edge + 0.1}n 1 {back}n 1 {back + 0.1}n 0)")
+    last = (len(PLATES) + 1) * STEP_NS
+    lines.append(f"vtop top 0 pwl(0 {vref} {last}n {vref} {last + 0.1}n {vref + TOP_STEP})")
+
+    # The simulator integrates TOP's current on 1 pF, one volt a picocoulomb.
+    # meas integ over the output points loses a few percent of a fast edge.
+    lines += ["fcharge 0 charge vtop 1", "ccharge charge 0 1p", "rcharge charge 0 1e15", ".ic v(charge)=0"]
+
+    lines += [".control", f"tran 0.1n {last + STEP_NS}n", "let charge_fc = v(charge) * 1e3"]
     for index, plate in enumerate(PLATES):
         edge = (index + 1) * STEP_NS
-        lines.append(f"meas tran before_{plate} find v(top) at={edge - 1}n")
-        lines.append(f"meas tran after_{plate} find v(top) at={edge + STEP_NS - 1}n")
-        lines.append(f"let weight_{plate} = after_{plate} - before_{plate}")
+        lines.append(f"meas tran before_{plate} find charge_fc at={edge - 1}n")
+        lines.append(f"meas tran after_{plate} find charge_fc at={edge + SETTLE_NS}n")
+    lines += [f"meas tran before_top find charge_fc at={last - 1}n",
+              f"meas tran after_top find charge_fc at={last + SETTLE_NS}n",
+              f"let top_ff = (before_top - after_top) / {TOP_STEP}",
+              'echo "top_ff = $&top_ff"']
+    for plate in PLATES:
+        lines.append(f"let weight_{plate} = (after_{plate} - before_{plate}) / top_ff")
         lines.append(f'echo "weight_{plate} = $&weight_{plate}"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def plate_weights(header, netlist, folder, ngspice="ngspice"):
-    """Change of TOP for a 1 V step of each plate, from a run of the netlist under test."""
+def plate_weights(header, netlist, folder, vdd, vref, ngspice="ngspice"):
+    """Change of TOP for a 1 V step of each plate about VREF, and TOP's capacitance in fF.
+
+    Taken from a run of the netlist under test. A decision is taken with TOP
+    at VREF, so only the linear plate charges count and TOP is held there.
+    """
     folder = Path(folder)
     deck = folder / "weights.sp"
-    deck.write_text(weights_deck(header, netlist))
+    deck.write_text(weights_deck(header, netlist, vdd, vref))
     try:
         result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, capture_output=True,
                                 text=True, timeout=600)
@@ -108,15 +144,15 @@ def plate_weights(header, netlist, folder, ngspice="ngspice"):
         raise MeasurementError(f"plate weight run failed: {error}") from None
     (folder / "weights.log").write_text(result.stdout + result.stderr)
 
-    weights = {name[len("weight_"):]: value for name, value in printed_figures(result.stdout).items()
-               if name.startswith("weight_")}
+    figures = printed_figures(result.stdout)
+    weights = {name[len("weight_"):]: value for name, value in figures.items() if name.startswith("weight_")}
     missing = [plate for plate in PLATES if plate not in weights]
-    if result.returncode != 0 or missing:
+    if result.returncode != 0 or missing or "top_ff" not in figures:
         raise MeasurementError(f"plate weight run gave no weight for {', '.join(missing) or 'some plates'}; "
                                f"see {folder / 'weights.log'}")
-    if min(weights.values()) <= 0:
+    if min(weights.values()) <= 0 or figures["top_ff"] <= 0:
         raise MeasurementError("plate weight run gave a weight that is not positive")
-    return weights
+    return weights, figures["top_ff"]
 
 
 def printed_figures(text):

@@ -16,11 +16,23 @@ cunit c0 c1 {2e-15 * (w + 0.15) * (l + 0.15)}
 .ends
 """
 
+# the converter's loads as plain capacitors: 184 fF on TOP, 1.1 fF on SUBTOP
+FAKE_LOADS = """.subckt bias nbias vdd vss
+rbias nbias vss 1meg
+.ends
+.subckt preamp top vref outp outn autozero short nbias vdd vss
+cinput top vss 184f
+.ends
+.subckt top_switches top subtop caltop vref precharge precharge_n reset reset_n vdd vss
+creset subtop vss {subtop_load}
+.ends
+"""
 
-def array_netlist(path, skewed):
+
+def array_netlist(path, skewed, subtop_load=0.0):
     command = [sys.executable, str(ROOT / "scripts/gen_dac_array.py")] + (["--skewed"] if skewed else [])
     array = subprocess.run(command, check=True, capture_output=True, text=True).stdout
-    path.write_text(FAKE_MIM + array)
+    path.write_text(FAKE_MIM + FAKE_LOADS.replace("{subtop_load}", f"{subtop_load:g}") + array)
     return path
 
 
@@ -113,7 +125,7 @@ def test_plate_weights_from_a_run_of_the_array(tmp_path, skewed):
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")
     netlist = array_netlist(tmp_path / "cells.spice", skewed)
-    weights = measure.plate_weights(header, netlist, tmp_path)
+    weights = measure.plate_weights(header, netlist, tmp_path, 1.8, 1.2)[0]
     errors = measure.expected_errors(weights)
     assert errors["cr"] == pytest.approx(-5.0 if skewed else -1.0, abs=0.15)
     if skewed:
@@ -124,13 +136,37 @@ def test_plate_weights_from_a_run_of_the_array(tmp_path, skewed):
         assert errors[name] == pytest.approx(value, abs=0.15), name
 
 
+def test_plate_weights_count_the_loads_on_the_floating_nodes(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* no models\n")
+    light, light_ff = measure.plate_weights(header, array_netlist(tmp_path / "light.spice", False),
+                                            tmp_path, 1.8, 1.2)
+    unit = 2e-15 * 3.15 ** 2
+    heavy, heavy_ff = measure.plate_weights(header, array_netlist(tmp_path / "heavy.spice", False, 16 * unit),
+                                            tmp_path, 1.8, 1.2)
+
+    # CB in series with SUBTOP: 15/16 of a unit at TOP, then 31/32 of one
+    assert heavy_ff - light_ff == pytest.approx(unit * 1e15 / 32, rel=0.05)
+
+    # sixteen units of load on SUBTOP halve every sub step seen at TOP, so
+    # each rest loses 7.5 LSB and each main word gains as much
+    for plate in measure.PLATES:
+        if plate.startswith("sub"):
+            assert heavy[plate] / light[plate] == pytest.approx(0.5, rel=0.01), plate
+        else:
+            assert heavy[plate] == pytest.approx(light[plate], rel=0.001), plate
+    for name in measure.CAPACITOR_NAMES:
+        assert measure.expected_errors(heavy)[name] == pytest.approx(
+            measure.expected_errors(light)[name] + 7.5, abs=0.1), name
+
+
 def test_plate_weights_fail_without_the_array(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* no models\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt other a b\n.ends\n")
+    netlist.write_text(FAKE_LOADS.replace("{subtop_load}", "1f") + ".subckt other a b\n.ends\n")
     with pytest.raises(measure.MeasurementError):
-        measure.plate_weights(header, netlist, tmp_path)
+        measure.plate_weights(header, netlist, tmp_path, 1.8, 1.2)[0]
 
 
 def test_word_error_picks_the_worst_in_both_orders():
