@@ -14,9 +14,10 @@ comparator noise at top
 * Decision state
 * ------------------------------------------------------------------------------
 * autozero and short are low, so every switch in the preamp is off. The
-* second stage's gates then have no DC path but the off reset switches, and
-* their channel and junction leakage set the operating point (about 1.37 V at
-* ss_hot, against 1.2 V stored in tracking). The tail fixes the pair's
+* second stage's gates hold their tracked value in decisions, so two large
+* inductors set them to vref for the operating point and are open in the
+* band. Left to the off switches' leakage, they drift to vdd at the hot
+* corners and the gain collapses. The tail fixes the pair's
 * current and the pair stays saturated, so its gm is the one in decisions.
 * The reference filter's resistor sits behind the off hold switch, so its
 * noise is absent here. It is sampled with the stored offset and cancels.
@@ -32,6 +33,10 @@ xdut  top reference outp outn autozero short nbias supply 0 preamp
 * latch input gates and wire
 cload_p outp 0 10f
 cload_n outn 0 10f
+
+* held gates: stored value for the operating point, open above a few Hz
+lkeep_p xdut.second_p reference 1g
+lkeep_n xdut.second_n reference 1g
 
 .control
 op

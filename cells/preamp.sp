@@ -86,21 +86,21 @@ xccn second_n first_n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * reset to vref itself, so no bias branch is needed
 
-* In overdrive one gate rises to within 0.1 V of vdd, where a single off
-* PMOS leaks enough at 125 C to shift the stored offset, so each switch is
-* a stack of two. The wells are on vdd to keep the drains reverse biased.
-xresetp0 second_p autozero_n reset_p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xresetp1 reset_p  autozero_n vref    vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xresetn0 second_n autozero_n reset_n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xresetn1 reset_n  autozero_n vref    vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* In overdrive one gate rises to within 0.12 V of vdd at 1.62 V. A stack of
+* two LVT switches leaked about 16 nA there at ff and 125 C and moved the
+* stored offset by 4 LSB, so each switch is one standard-Vt PMOS, whose
+* leakage is tens of pA. The wells are on vdd to keep the drains reverse
+* biased.
+xresetp second_p autozero_n vref vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide against the body effect: 3 um left 0.046 LSB of kick at ss_cold
+xresetn second_n autozero_n vref vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to xresetp
 
 * ------------------------------------------------------------------------------
 * Second stage
 * ------------------------------------------------------------------------------
 xm2p outn second_p tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small gate keeps the coupling loss near 12%
 xm2n outp second_n tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xm2p
-xr2p vdd outp vss sky130_fd_pr__res_high_po_0p35 l=125 $ 117 kOhm: latch common mode 1.30 V at tt, 1.00 V at ss_hot
-xr2n vdd outn vss sky130_fd_pr__res_high_po_0p35 l=125 $ matched to xr2p
+xr2p vdd outp vss sky130_fd_pr__res_high_po_0p35 l=143 $ 134 kOhm: latch common mode 1.50 V at ff 1.98 V -40 C, 0.91 V at ss_hot
+xr2n vdd outn vss sky130_fd_pr__res_high_po_0p35 l=143 $ matched to xr2p
 
 * tail: four copies of the bias unit, 8 uA
 xt2_0 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -109,8 +109,8 @@ xt2_2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xt2_3 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * band limit
-xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 $ 43 fF plus the latch: second pole
-xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF plus the latch: second pole, scaled with xr2p
+xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * output short
 xs2n outp short   outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same switch as the first stage

@@ -64,4 +64,20 @@ F20  sampler still at 2.021 V (1.988 V held) at       the kit's buf_2 drivers of
      ff_hot, sampler bench                            overshoot VDD by 17 mV themselves, a floor near
                                                       1.997 V; the rest is the pgate kick at the track
                                                       edge and a 24 mV boost_bottom dip at turn-on
+F21  preamplifier offset shifted 3.94 LSB after a 0.3 the stacked LVT reset switches leaked about 16   one standard-Vt PMOS a side, 6 um wide so that
+     V overdrive at ff_hot_low (ff, 1.62 V, 125 C)    nA there and drained the stored charge (the      the kick residue stays within 0.05 LSB at
+                                                      second-stage gate peaked at 1.51 V, below vdd,   ss_cold (0.005 LSB shift)
+                                                      so no junction was forward biased)
+F22  a 1 um standard-Vt reset switch left a kick      body effect made the switch slow, about 24 ns to 6 um (0.021 LSB at ss_cold)
+     residue of 0.043 LSB at ff_cold_high, and 3 um   settle
+     left 0.046 LSB at ss_cold
+F23  preamplifier output common mode 1.556 V at       the second-stage load drop is smallest when cold second-stage loads lengthened from 125 to 143
+     ff_cold_high against 1.5 V                       and the common mode follows vdd                  um, load capacitors 4 by 4 um to keep the pole
+                                                                                                       (1.496 V)
+F24  comparator_noise deck read 0.13 to 0.20 mV at    the deck's operating point left the second-stage two 1 GH inductors hold the gates at vref for
+     the hot corners with the standard-Vt switches    gates to the off switches' leakage, which pulled the operating point only (0.082 mV at ss_hot)
+                                                      them to vdd and collapsed the gain
+F25  preamplifier noise 0.096 mV at ff_hot_low        three quarters of the noise power is the first-  longer input pair, longer second pair and a
+     against the 0.09 mV budget                       stage pair, and the load capacitors are smallest doubled bias filter were tried (0.098, 0.096,
+                                                      at that crossing                                 0.096 mV); none kept, listed in signoff/pending
 ==== ================================================ ================================================ ================================================

@@ -118,6 +118,7 @@ let plate = lsb*(2.55 + 0.15)/2.55
 save v(top_a) v(top_b) v(outp_a) v(outn_a) v(outp_b) v(outn_b) i(vsupply_b) i(vsupply)
 +    v(xdut_b.first_p) v(xdut_b.first_n) v(xdut_b.tail1) v(xdut_b.tail2) v(nbias)
 +    v(top_c) v(top_d) v(outp_c) v(outn_c) v(outp_d) v(outn_d) v(reference)
++    v(xdut_b.second_p) v(xdut_b.second_n) v(supply_b)
 tran 0.1n 1100n 0 0.5n
 
 * operating levels, tracking
@@ -134,6 +135,13 @@ meas tran bias_avg    avg  i(vsupply)        from=0 to=1000n
 meas tran top_before     find v(top_b) at=248n
 meas tran top_overdriven find v(top_b) at=398n
 let ratio = (top_overdriven - top_before)/0.32
+
+* second-stage gates in overdrive, against vdd
+meas tran second_p_peak max v(xdut_b.second_p) from=250n to=400n
+meas tran second_n_peak max v(xdut_b.second_n) from=250n to=400n
+let second_peak_v = (second_p_peak + second_n_peak + abs(second_p_peak - second_n_peak))/2
+meas tran supply_level  find v(supply_b) at=300n
+let second_headroom_v = supply_level - second_peak_v
 
 * gain from vref to vref - 1 LSB, both in decisions
 let output = v(outp_b) - v(outn_b)
@@ -239,6 +247,8 @@ echo "kick_top_difference_uv = $&kick_top_uv"
 echo "output_cm_v = $&output_cm_v"
 echo "output_offset_mv = $&output_offset_mv"
 echo "first_stage_cm_v = $&first_level"
+echo "second_gate_peak_v = $&second_peak_v"
+echo "second_gate_headroom_v = $&second_headroom_v"
 echo "tail1_v = $&tail1_level"
 echo "tail2_v = $&tail2_level"
 echo "nbias_v = $&nbias_level"
