@@ -65,9 +65,9 @@ blocks: all
 CROSSINGS := ff_hot_low,ff_cold_high,ss_hot_high,ss_passives_low,ff_passives_high,ss_cold
 
 crossings: all
-	@status=0; for pair in sampler:sampler preamp:preamp latch:latch bias:startup; do \
-	  config=$${pair%%:*}; bench=$${pair##*:}; \
-	  $(SIGNOFF) sim benches/blocks/$$config.toml $$bench --corner $(CROSSINGS) --samples 0 -j 2 \
+	@status=0; for pair in sampler:sampler preamp:preamp,comparator_noise latch:latch bias:startup; do \
+	  config=$${pair%%:*}; benches=$$(echo $${pair##*:} | tr , ' '); \
+	  $(SIGNOFF) sim benches/blocks/$$config.toml $$benches --corner $(CROSSINGS) --samples 0 -j 2 \
 	    --out build/crossings/$$config || status=1; \
 	done; exit $$status
 
