@@ -5,12 +5,13 @@ PYTHON3 ?= python3
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
+MAGIC   ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS  := $(wildcard benches/blocks/*.toml)
 RTL     := rtl/sar_controller.sv rtl/sar_correction.sv
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all venv rtl sim blocks crossings balance test pytest signoff clean
+.PHONY: all venv layout figures rtl sim blocks crossings balance test pytest signoff clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -25,13 +26,26 @@ $(VENV)/installed: requirements.txt
 # ------------------------------------------------------------------------------
 # What the benches need
 # ------------------------------------------------------------------------------
-all: venv cells/dac_array.sp tests/cases/dac_array_skewed.sp rtl
+all: venv cells/dac_array.sp tests/cases/dac_array_skewed.sp rtl layout
 
 cells/dac_array.sp: scripts/gen_dac_array.py $(VENV)/installed
 	$(PYTHON) scripts/gen_dac_array.py > $@
 
 tests/cases/dac_array_skewed.sp: scripts/gen_dac_array.py $(VENV)/installed
 	$(PYTHON) scripts/gen_dac_array.py --skewed > $@
+
+layout: build/layout/dac_array.gds
+
+build/layout/dac_array.gds: layout/dac_array.tcl cells/dac_array.sp
+	mkdir -p build/layout
+	$(MAGIC) layout/dac_array.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
+
+# the layout plot for the datasheet, drawn with KLayout's Python module
+figures: doc/figures/dac_array.png
+
+doc/figures/dac_array.png: build/layout/dac_array.gds scripts/plot_dac_array.py
+	$(PYTHON_EXE) scripts/plot_dac_array.py
 
 rtl: build/rtl/sar_controller.vvp build/rtl/sar_controller_netlist.v
 

@@ -7,6 +7,8 @@
 * with the substrate parasitic beneath it. Every top plate node gets c0,
 * except CB, whose met3 plate is on TOP so that SUBTOP stays light. Only
 * main, CIN or grounded dummy units may be drawn beside CB.
+* layout/dac_array.tcl draws every unit at the size given here. The
+* parasitics come from the extracted layout, so no wire estimate is added.
 
 .subckt dac_array top cin_bottom main6 main5 main4 main3 main2 main1 redundant subtop sub4 sub3 sub2 sub1 caltop cal6 cal5 cal4 cal3 cal2 cal1 vss
 
@@ -154,7 +156,7 @@ xc1_0 top main1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr_0 top redundant sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9  $ -1.0 LSB
 
 * bridge, 1 u
-xcb_0 subtop top sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcb_0 subtop top sky130_fd_pr__cap_mim_m3_1 w=2.89 l=3.09  $ trimmed on the extracted array
 
 * sub 4, 8 u
 xs4_0 subtop sub4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -180,7 +182,7 @@ xs2_1 subtop sub2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xs1_0 subtop sub1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * coupling, 1 u
-xcc_0 top caltop sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcc_0 top caltop sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.07  $ trimmed on the extracted array
 
 * cal 6, 32 u
 xk6_0 caltop cal6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -256,32 +258,5 @@ xk2_1 caltop cal2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * cal 1, 1 u
 xk1_0 caltop cal1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-cwire_top    top    vss   150.000f  $ routing, plate edges, CB met3
-cwire_subtop subtop vss     0.500f  $ 0.16% of 16 u, under the 0.3% that keeps the sub span
-cwire_caltop caltop vss     2.000f  $ CC met3 plate and cal routing
-
-* met3 plate to substrate, 3% of each plate
-cwire_cin_bottom cin_bottom vss    37.800f
-cwire_main6      main6      vss    19.200f
-cwire_main5      main5      vss     9.600f
-cwire_main4      main4      vss     4.800f
-cwire_main3      main3      vss     2.400f
-cwire_main2      main2      vss     1.200f
-cwire_main1      main1      vss     0.600f
-cwire_redundant  redundant  vss     0.600f
-cwire_sub4       sub4       vss     4.800f
-cwire_sub3       sub3       vss     2.400f
-cwire_sub2       sub2       vss     1.200f
-cwire_sub1       sub1       vss     0.600f
-cwire_cal6       cal6       vss    19.200f
-cwire_cal5       cal5       vss     9.600f
-cwire_cal4       cal4       vss     4.800f
-cwire_cal3       cal3       vss     2.400f
-cwire_cal2       cal2       vss     1.200f
-cwire_cal1       cal1       vss     0.600f
 
 .ends dac_array

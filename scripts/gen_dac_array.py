@@ -42,6 +42,12 @@ PORTS = ("top cin_bottom main6 main5 main4 main3 main2 main1 redundant "
 # CR is drawn 1 LSB small so that its residue stays negative
 RESIZED = {"cr": -1.0}
 
+# CB and CC as drawn (w, l in um). They are trimmed so that benches/dac_array.py
+# finds a sub span of 15 LSB and a cal span of 15.75 LSB on the extracted array
+# with the converter's loads, so trim them again after any layout change. Sides
+# stay on the 10 nm grid because the kit's generator draws from the centre.
+TRIMMED = {"cb": (2.89, 3.09), "cc": (2.9, 3.07)}
+
 # deliberate errors of the skewed test array, LSB, on one unit of each group
 SKEWED = {"c6": +5.0, "c5": +2.5, "c3": -4.0, "c1": +2.0, "cr": -5.0}
 
@@ -67,6 +73,7 @@ def resized_side(error_lsb):
 
 def main(out, skewed):
     errors = dict(RESIZED)
+    trimmed = {} if skewed else dict(TRIMMED)
     if skewed:
         errors.update(SKEWED)
 
@@ -80,6 +87,9 @@ def main(out, skewed):
     out.write("* with the substrate parasitic beneath it. Every top plate node gets c0,\n")
     out.write("* except CB, whose met3 plate is on TOP so that SUBTOP stays light. Only\n")
     out.write("* main, CIN or grounded dummy units may be drawn beside CB.\n")
+    if not skewed:
+        out.write("* layout/dac_array.tcl draws every unit at the size given here. The\n")
+        out.write("* parasitics come from the extracted layout, so no wire estimate is added.\n")
     if skewed:
         out.write("* Skewed test copy: one unit of C6, C5, C3, C1 and CR is resized by\n")
         out.write("* " + ", ".join(f"{key.upper()} {value:+.1f}" for key, value in SKEWED.items())
@@ -90,15 +100,22 @@ def main(out, skewed):
     for label, prefix, upper, lower, units in GROUPS:
         out.write(f"\n* {label}, {units} u\n")
         for index in range(units):
-            side = UNIT_SIDE
+            width = length = UNIT_SIDE
             note = ""
             if index == 0 and prefix in errors:
-                side = resized_side(errors[prefix])
+                width = length = resized_side(errors[prefix])
                 note = f"  $ {errors[prefix]:+.1f} LSB"
+            elif index == 0 and prefix in trimmed:
+                width, length = trimmed[prefix]
+                note = "  $ trimmed on the extracted array"
             out.write(f"x{prefix}_{index} {upper} {lower} sky130_fd_pr__cap_mim_m3_1 "
-                      f"w={side:g} l={side:g}{note}\n")
+                      f"w={width:g} l={length:g}{note}\n")
         if lower not in FLOATING:
             bottom_units[lower] = bottom_units.get(lower, 0) + units
+
+    if not skewed:
+        out.write("\n.ends dac_array\n")
+        return
 
     rule = "* " + "-" * 78
     out.write(f"\n{rule}\n* Wire estimates\n{rule}\n")
