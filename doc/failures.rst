@@ -84,17 +84,17 @@ F26  the placement rules could not all be met: with   the 63-unit cal block cann
      CIN and C6..C3 within half a pitch of the        pitches of the centre, and the sub block and     sub block's rule is listed in signoff/pending
      centre, the sub block's centroid sits 4 pitches  spare dummies must balance it
      out against 2
-F27  drawn-array bench read C6's residue at +6 LSB    the preamplifier's input capacitance changes     residues measured as C_k against R_k swaps with
-     from single 1 V plate steps                      over the 0.24 V swing at TOP                     TOP ending near VREF, the LSB from a 10 mV step
-                                                                                                       of every main plate
+F27  drawn-array bench read C6's residue at +6 LSB    the preamplifier's input capacitance changes     plate weights from the charge that each plate
+     from single 1 V plate steps                      over the 0.24 V swing at TOP                     pushes into TOP held at VREF, the same run that
+                                                                                                       gives the converter bench its expected words
 F28  extraction left a floating substrate node        no substrate contact in the array                substrate tap on the vss pin
 F29  LVS found one C6 top plate floating              the strap's side was taken from the ring row     the strap follows the column's facing
 F30  S4 and K6 coupled 0.12 to 0.13 fF straight into  a TOP strap crossed sub tracks, and TOP units    dummies under the sub block's middle column,
      TOP, about 0.1 LSB                               stood under the sub block and beside block edges columns flipped so block edges face strips, sub
                                                                                                        and cal tracks in the slots farthest from top
                                                                                                        plates
-F31  every bit read 0.03 LSB high at ff_hot in the    junction leakage drifts floating TOP during a    the drift before each edge is measured and
-     drawn-array bench                                window                                           subtracted
+F31  every bit read 0.03 LSB high at ff_hot in the    junction leakage drifts a floating TOP during a  TOP held at VREF and the plate charges measured,
+     drawn-array bench                                measurement window                               so leakage no longer moves it
 F32  sub and cal bits spread by 0.05 LSB between the  about 1 fF of SUBTOP-to-TOP and CALTOP-to-TOP    met4 guards on vss in the row gaps (worst bit
      capacitor corners                                wire coupling does not follow the MIM corner     0.023 LSB, ss_hot)
 ==== ================================================ ================================================ ================================================

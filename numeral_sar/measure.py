@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-from numeral_sar.reference import CAPACITORS, PLATES
+from numeral_sar.reference import CALS, CAPACITORS, MAINS, NOMINAL, PLATES, SUBS
 
 CODES = 1024
 CAPACITOR_NAMES = CAPACITORS
@@ -78,7 +78,7 @@ SETTLE_NS = 9
 TOP_STEP = 0.01
 
 
-def weights_deck(header, netlist, vdd, vref):
+def weights_deck(header, netlist, vdd, vref, loads=()):
     """ngspice deck that steps each plate by 1 V in turn with TOP held at VREF.
 
     Each plate's weight is the charge it pushes into TOP over the charge that a
@@ -88,6 +88,7 @@ def weights_deck(header, netlist, vdd, vref):
     SUBTOP and CALTOP resets.
     """
     lines = ["* plate weights of dac_array with the converter's loads", f".include {header}", f".include {netlist}",
+             *[f".include {path}" for path in loads],
              f"xarray {ARRAY_PORTS.replace('vss', '0')} dac_array",
              "",
              "* loads as in a conversion; offset storage on for a clean operating point",
@@ -128,15 +129,17 @@ def weights_deck(header, netlist, vdd, vref):
     return "\n".join(lines) + "\n"
 
 
-def plate_weights(header, netlist, folder, vdd, vref, ngspice="ngspice"):
+def plate_weights(header, netlist, folder, vdd, vref, loads=(), ngspice="ngspice"):
     """Change of TOP for a 1 V step of each plate about VREF, and TOP's capacitance in fF.
 
     Taken from a run of the netlist under test. A decision is taken with TOP
     at VREF, so only the linear plate charges count and TOP is held there.
+    loads names files with the bias, preamp and top_switches subcircuits
+    where the netlist lacks them.
     """
     folder = Path(folder)
     deck = folder / "weights.sp"
-    deck.write_text(weights_deck(header, netlist, vdd, vref))
+    deck.write_text(weights_deck(header, netlist, vdd, vref, loads))
     try:
         result = subprocess.run([ngspice, "-b", str(deck)], cwd=folder, capture_output=True,
                                 text=True, timeout=600)
@@ -184,6 +187,27 @@ def expected_errors(weights):
         errors[name] = (mains[position] - rest) / lsb - 1
     errors["cr"] = (weights["redundant"] - sub) / lsb - 1
     return errors
+
+
+def array_figures(weights):
+    """Residues, CR's word, and sub and cal bit errors, in LSB of the main array.
+
+    One LSB is the main array's weight over 1008, a sixteenth of its mean unit.
+    A residue is C_k - R_k - 1 LSB, the rest being the capacitors below and the
+    sub-DAC, as in estimation.
+    """
+    missing = [plate for plate in PLATES if plate not in weights]
+    if missing:
+        raise MeasurementError(f"array_figures lacks the plates {', '.join(missing)}")
+    lsb = sum(weights[plate] for plate in MAINS) / 1008
+    subs = sum(weights[plate] for plate in SUBS)
+    residues = {}
+    for position, plate in enumerate(MAINS):
+        rest = sum(weights[lower] for lower in MAINS[position + 1:]) + subs
+        residues[plate] = (weights[plate] - rest) / lsb - 1
+    bits = {plate: weights[plate] / lsb - NOMINAL[plate] for plate in SUBS + CALS}
+    return {"lsb": lsb, "residues": residues, "redundant": (weights["redundant"] - subs) / lsb - 1,
+            "bits": bits, "sub_span": subs / lsb, "cal_span": sum(weights[plate] for plate in CALS) / lsb}
 
 
 # ------------------------------------------------------------------------------

@@ -224,3 +224,36 @@ def test_missing_code_reads_minus_one():
 def test_linearity_refuses_bad_ramps(codes):
     with pytest.raises(measure.MeasurementError):
         measure.linearity(np.asarray(codes))
+
+
+# ------------------------------------------------------------------------------
+# Drawn-array figures
+# ------------------------------------------------------------------------------
+def test_array_figures_of_a_nominal_array():
+    figures = measure.array_figures({plate: 2e-4 * value for plate, value in reference.NOMINAL.items()})
+    assert figures["lsb"] == pytest.approx(2e-4)
+    assert all(value == pytest.approx(0.0, abs=1e-9) for value in figures["residues"].values())
+    assert figures["redundant"] == pytest.approx(-1.0)
+    assert all(value == pytest.approx(0.0, abs=1e-9) for value in figures["bits"].values())
+    assert figures["sub_span"] == pytest.approx(15.0)
+    assert figures["cal_span"] == pytest.approx(15.75)
+
+
+def test_array_figures_find_errors_of_both_signs():
+    weight = reference.weights(main5=+3.0, sub2=-0.125, cal1=+0.0625)
+    figures = measure.array_figures(weight)
+    scale = 1011 / 1008
+
+    # C5 gains 3 LSB against its rest, and C6's rest gains as much
+    assert figures["residues"]["main5"] == pytest.approx((256 + 3 - 255 + 0.125) / scale - 1, abs=1e-9)
+    assert figures["residues"]["main6"] == pytest.approx((512 - 514 + 0.125) / scale - 1, abs=1e-9)
+    assert figures["bits"]["sub2"] == pytest.approx(1.875 / scale - 2, abs=1e-9)
+    assert figures["bits"]["cal1"] == pytest.approx(0.3125 / scale - 0.25, abs=1e-9)
+    assert figures["sub_span"] == pytest.approx(14.875 / scale)
+
+
+def test_array_figures_refuse_missing_plates():
+    weight = dict(reference.NOMINAL)
+    del weight["sub2"]
+    with pytest.raises(measure.MeasurementError, match="sub2"):
+        measure.array_figures(weight)
