@@ -23,16 +23,17 @@ R5   comparator noise of one pair leaves words 0.12   high     average P pairs, 
      to 0.15 LSB rms                                                                                            P = 1 and 16; benches say they run at P = 1
 R6   offset storage doubles the sampled preamplifier  medium   preamplifier .noise budget of 0.09 mV at TOP     comparator_noise deck prints the figure
      noise, SNDR 57.3 dB at ss_hot                                                                              against 0.09 mV; sndr row (model, later)
-R7   a SUBTOP parasitic of 1% makes the sub-DAC span  medium   SUBTOP parasitic under 0.3% of 16 units, or CB   estimate of 0.5 fF written beside CB in the
-     0.15 LSB short                                            sized from extraction                            array; drawn array row (later)
+R7   a SUBTOP parasitic of 1% makes the sub-DAC span  medium   SUBTOP parasitic under 0.3% of 16 units, or CB   CB and CC sized from the extraction; drawn
+     0.15 LSB short                                            sized from extraction                            array's bit-weight row and printed sub span at
+                                                                                                                every corner
 R8   fractional words from the top-down recursion     high     superseded by R9                                 superseded
      skip codes
 R9   whole-LSB correction words leave code 512 1.55   high     twelfth decision, a half-LSB trial of K2;        Icarus test of the controller against the
      LSB wide for a residue of +0.55 LSB                       half-LSB words, one rounding after the adder     software reference, with that case
 R10  a calibration that corrects nothing passes every high     skewed array with errors of both signs up to 5   signoff/calibration_range.toml, rows
      row on a well-matched array                               LSB, own configuration at every corner           skewed_code_error and skewed_word_error
-R11  a positive CR residue cannot be corrected,       high     CR drawn 1 LSB small, skewed array makes CR      skewed-array rows (CR at -5 LSB); CR row of the
-     inputs near VREF all read one code                        smaller only                                     drawn array (later)
+R11  a positive CR residue cannot be corrected,       high     CR drawn 1 LSB small, skewed array makes CR      skewed-array rows (CR at -5 LSB); CR word row
+     inputs near VREF all read one code                        smaller only                                     of the drawn array at every corner
 R12  offset storage cannot settle after the tracking  high     both preamplifier stages shorted from the start  converter bench prints TOP before two sampling
      kick of up to 0.5 V at ss_cold                            of tracking until TOP is restored                instants after different codes; preamplifier
                                                                                                                 bench prints the kick residue
@@ -46,7 +47,9 @@ R16  independent half-LSB words fail at the kit's     medium   each main word ro
      larger MIM mismatch                                       and chained                                      dnl row at every corner (model, later)
 R17  the placement rules could not all be met: too    high     only CIN and C6..C3 centred, C2, C1 and CR next  placement map in layout/dac_array.tcl; drawn
      few sites next to the centre for the small                to the centre, sub and cal blocks common-        array's rows (largest residue, CR word, bit
-     groups and both DAC blocks                                centroid within themselves and side by side      weights) at every corner
+     groups and both DAC blocks                                centroid within themselves and side by side      weights) at every corner; the sub block's
+                                                                                                                centroid stands 4 pitches out, not 2, listed in
+                                                                                                                signoff/pending
 R18  a DNL ramp with decision noise fails a perfect   high     static DNL and INL from the noiseless conversion dnl and inl rows (model, later); a test of the
      converter                                                 after a noisy calibration                        DNL code on an ideal quantizer
 R19  sub and cal plates couple straight into TOP      high     no TOP unit on a sub or cal unit's strip side,   drawn array's bit-weight row at every corner;

@@ -22,6 +22,8 @@ Each conversion makes twelve decisions: C6 to C1, the redundant unit CR, the sub
 
 One block is one file. The converter's top level is cells/numeral_sar.sp, with the controller under d_cosim in Icarus.
 
+The capacitor array is drawn by layout/dac_array.tcl in Magic from the kit's cap_mim_m3_1 unit, 207 units and a ring of dummies on a 17 by 17 grid, with the placement written as a character map in the script. `make` writes build/layout/dac_array.gds, which is never committed, and `make figures` draws doc/figures/dac_array.png from it. Every other block is a schematic with estimated wire loads. Each block configuration under benches/blocks/ also holds the crossings of the supply and temperature ranges, which `make crossings` runs outside CI (doc/crossings.rst).
+
 | block | file | bench |
 |---|---|---|
 | sampler | cells/sampler.sp | benches/blocks/sampler.sp |
@@ -29,7 +31,7 @@ One block is one file. The converter's top level is cells/numeral_sar.sp, with t
 | latch | cells/latch.sp | benches/blocks/latch.sp |
 | bias | cells/bias.sp | benches/startup.sp |
 | comparator | cells/comparator.sp | (level above preamplifier, latch and bias) |
-| capacitor array | cells/dac_array.sp, written by scripts/gen_dac_array.py | benches/converter.py |
+| capacitor array | cells/dac_array.sp, written by scripts/gen_dac_array.py; layout/dac_array.tcl draws it | benches/dac_array.py, benches/converter.py |
 | top-plate switches | cells/top_switches.sp | benches/converter.py |
 | recovery timer | cells/recovery_timer.sp | benches/converter.py |
 | plate drivers | cells/plate_drivers.sp | benches/converter.py |
