@@ -61,9 +61,11 @@ R20  plate weights from the array alone miss the      medium   plate weights, TO
                                                                run
 R21  an offset difference alone nearly fills the      medium   the noiseless model's input offset fitted to the model_agreement row (model, later)
      agreement limit                                           transistor run's raw decisions
-R22  the default reltol leaves charge errors in       medium   converter benches run with reltol = 1e-4         word_error at every corner; the converter bench
-     estimation, C6 +0.5 LSB at ff_hot                                                                          prints C6's search balance against the plate
-                                                                                                                weights; make balance runs ff_hot at 1e-5
+R22  the default reltol leaves charge errors in       medium   converter benches run with reltol = 1e-4; the    word_error at every corner; the converter bench
+     estimation, C6 +0.5 LSB at ff_hot                         rest of the ff_hot bias came from the precharge  prints C6's search balance against the plate
+                                                               switch opening on the plate swap edge, now       weights (the same within 0.002 LSB at reltol
+                                                               opened half a cycle before it (doc/failures.rst  1e-4 and 1e-5 at tt); make balance runs ff_hot
+                                                               F33)                                             at 1e-5
 ==== ================================================ ======== ================================================ ================================================
 
 2 Cases of the second review

@@ -97,4 +97,10 @@ F31  every bit read 0.03 LSB high at ff_hot in the    junction leakage drifts a 
      drawn-array bench                                measurement window                               so leakage no longer moves it
 F32  sub and cal bits spread by 0.05 LSB between the  about 1 fF of SUBTOP-to-TOP and CALTOP-to-TOP    met4 guards on vss in the row gaps (worst bit
      capacitor corners                                wire coupling does not follow the MIM corner     0.023 LSB, ss_hot)
+F33  stored words read high at ff_hot (C6 +1.00, C5   the precharge PMOS opened on the edge that swaps the switch opens at the rising edge inside the
+     and C4 +0.50, C3 to C1 +0.25 LSB against +0.02   the plates, and its gate was still rising as     precharge cycle, half a cycle before the swap
+     to +0.04), and C6's searches A less B stood 0.83 they moved, so it let through charge that        (balance within 0.03 LSB and word error 0.07 LSB
+     LSB off the charge balance of the plate weights  differed between A and B (0.81 LSB of it within  at ff_hot, converter bench)
+     (shortened converter run, ff_hot)                50 ns of the swap, 0.02 LSB during the search,
+                                                      VREF down 0.2 mV at most)
 ==== ================================================ ================================================ ================================================

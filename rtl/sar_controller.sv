@@ -86,12 +86,20 @@ module sar_controller #(
     logic tracking;
     logic precharge_cycle;
     logic swapped_cycle;
+    logic released;
 
     // Tracking starts once the latch has resolved the twelfth decision and
     // ends when ready falls behind the strobe, at the sampling instant.
     assign tracking        = arm & ready;
     assign precharge_cycle = (mode == MEASURE) && (cycle == 4'd1);
     assign swapped_cycle   = (mode == MEASURE) && (cycle >= 4'd2) && (cycle <= 4'd7);
+
+    // In estimation the precharge switch opens at the rising edge inside the
+    // precharge cycle, half a cycle before the plates swap. Opened on the swap
+    // edge, it let through charge that differed between measurements A and B.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) released <= 1'b0;
+        else        released <= precharge_cycle;
 
     // Each output is assigned once, so zero-delay simulation shows no glitch
     logic        hold_next, reset_next, track_next;
@@ -107,7 +115,7 @@ module sar_controller #(
 
         case (mode)
             MEASURE: begin
-                hold_next  = (cycle <= 4'd1) || (cycle == 4'd8);
+                hold_next  = (cycle == 4'd0) || (precharge_cycle && !released) || (cycle == 4'd8);
                 reset_next = (cycle == 4'd0) || (cycle == 4'd8);
                 if (precharge_cycle) begin
                     plates_next = second ? mask_r : mask_c;
