@@ -156,7 +156,7 @@ xc1_0 top main1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcr_0 top redundant sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9  $ -1.0 LSB
 
 * bridge, 1 u
-xcb_0 subtop top sky130_fd_pr__cap_mim_m3_1 w=2.89 l=3.09  $ trimmed on the extracted array
+xcb_0 subtop top sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.1  $ trimmed on the extracted array
 
 * sub 4, 8 u
 xs4_0 subtop sub4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -182,7 +182,7 @@ xs2_1 subtop sub2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xs1_0 subtop sub1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * coupling, 1 u
-xcc_0 top caltop sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.07  $ trimmed on the extracted array
+xcc_0 top caltop sky130_fd_pr__cap_mim_m3_1 w=2.9 l=3.06  $ trimmed on the extracted array
 
 * cal 6, 32 u
 xk6_0 caltop cal6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3

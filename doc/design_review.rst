@@ -48,8 +48,7 @@ R16  independent half-LSB words fail at the kit's     medium   each main word ro
 R17  the placement rules could not all be met: too    high     only CIN and C6..C3 centred, C2, C1 and CR next  placement map in layout/dac_array.tcl; drawn
      few sites next to the centre for the small                to the centre, sub and cal blocks common-        array's rows (largest residue, CR word, bit
      groups and both DAC blocks                                centroid within themselves and side by side      weights) at every corner; the sub block's
-                                                                                                                centroid stands 4 pitches out, not 2, listed in
-                                                                                                                signoff/pending
+                                                                                                                centroid stands 2.00 pitches from the centre
 R18  a DNL ramp with decision noise fails a perfect   high     static DNL and INL from the noiseless conversion dnl and inl rows (model, later); a test of the
      converter                                                 after a noisy calibration                        DNL code on an ideal quantizer
 R19  sub and cal plates couple straight into TOP      high     no TOP unit on a sub or cal unit's strip side,   drawn array's bit-weight row at every corner;

@@ -80,10 +80,12 @@ F24  comparator_noise deck read 0.13 to 0.20 mV at    the deck's operating point
 F25  preamplifier noise 0.096 mV at ff_hot_low        three quarters of the noise power is the first-  longer input pair, longer second pair and a
      against the 0.09 mV budget                       stage pair, and the load capacitors are smallest doubled bias filter were tried (0.098, 0.096,
                                                       at that crossing                                 0.096 mV); none kept, listed in signoff/pending
-F26  the placement rules could not all be met: with   the 63-unit cal block cannot stand within three  main centroids kept (0.40 pitch at most); the
-     CIN and C6..C3 within half a pitch of the        pitches of the centre, and the sub block and     sub block's rule is listed in signoff/pending
-     centre, the sub block's centroid sits 4 pitches  spare dummies must balance it
-     out against 2
+F26  the placement rules could not all be met at      the 63-unit cal block cannot stand within three  sub block on the centre row two pitches west,
+     first: with CIN and C6..C3 within half a pitch   pitches of the centre, and the sub block and     cal block three pitches east round K1 (its west
+     of the centre, the sub block's centroid stood 4  spare dummies balanced it from the far side      column one row longer, two sites beside the
+     pitches out against 2                                                                             centre left to C2), spare dummies on the west
+                                                                                                       edge: sub block 2.00 pitches out, CIN and C6..C3
+                                                                                                       within 0.40
 F27  drawn-array bench read C6's residue at +6 LSB    the preamplifier's input capacitance changes     plate weights from the charge that each plate
      from single 1 V plate steps                      over the 0.24 V swing at TOP                     pushes into TOP held at VREF, the same run that
                                                                                                        gives the converter bench its expected words
@@ -103,4 +105,14 @@ F33  stored words read high at ff_hot (C6 +1.00, C5   the precharge PMOS opened 
      LSB off the charge balance of the plate weights  differed between A and B (0.81 LSB of it within  at ff_hot, converter bench)
      (shortened converter run, ff_hot)                50 ns of the swap, 0.02 LSB during the search,
                                                       VREF down 0.2 mV at most)
+F34  drawn-array bench read cal6 0.21 LSB high at     the TOP strap in the gap under row 14 ran        the TOP units under the cal block are strapped
+     ff_hot after the sub block moved in              beneath the K6 plate at the foot of the cal      east beneath TOP plates only (0.026 fF, worst
+                                                      block's west column (0.19 fF from cal6 to TOP)   bit 0.020 LSB at ss_cold)
+F35  C6's residue rose from -0.10 to +2.28 LSB at     the new guards above the sub block, beside CB    guards tied to CIN strips (largest residue 0.34
+     ff_hot                                           and in the column gap were tied to C6 strips and LSB, ff_hot)
+                                                      added about 3 fF from main6 to TOP
+F36  S3 coupled 0.042 fF straight into TOP            its track in the sub block's middle column ran   three dummies at the foot of that column (0.021
+                                                      under five TOP plates to the bus                 fF)
+F37  sub span 15.053 LSB at ff_hot against 15 within  CB trimmed at tt alone, and the span is 0.02 LSB CB 2.9 by 3.1 um (14.987 to 15.009 LSB over the
+     0.05 LSB, CB 2.9 by 3.11 um                      longer at ff_hot than at tt                      four corners)
 ==== ================================================ ================================================ ================================================

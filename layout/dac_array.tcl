@@ -14,33 +14,35 @@ set outdir  [file join $root build layout]
 # Rows run north to south, columns west to east, inside a ring of vss dummies.
 #   I  CIN          6..1  main C6..C1   R  redundant CR   B  bridge CB
 #   S T U V  sub S4..S1   C  coupling CC   K L M N O P  cal K6..K1   .  vss dummy
-# The cal block (63 units) cannot stand within three pitches of the centre,
-# so the sub block and the spare dummies on the west balance it and keep CIN
-# and C6..C3 within 0.4 pitch of the centre. That puts the sub block four
-# pitches out. Dummies stand under the sub block's middle column and under
-# the cal block, so no sub or cal track passes a TOP unit there.
+# The sub block stands on the centre row two pitches west and the cal block
+# three pitches east. The cal block gives up two sites beside the centre to C2
+# and runs one row longer in its west column to stay centred on K1. Most spare
+# dummies stand on the west edge to balance the cal block's moment, which keeps
+# CIN and C6..C3 within half a pitch of the centre. The other three sit at the
+# foot of the sub block's middle column, so its S1 to S3 tracks pass only two
+# TOP plates on their way out.
 set placement {
-    .64IIIIIII6563I
-    .IIIII65KKLKI5I
-    .6IIIII6KKLKKI6
-    .5II6II6KKLKKI6
-    .54I6BI6KLLLKI6
-    .5STS5I6KMLMK6I
-    .4SUS3R2NMOMN5I
-    .6TVT616KLPLK54
-    .6SUS4I2NMOMN64
-    .5STS5ICKMLMK6I
-    III.I3I5KLLLKI4
-    6II.I6I6KKLKKI5
-    6I4.63I6KKLKKI5
-    65I.6IIIKKLK6II
-    65I.IIIII...6II
+    .6IIIII6I55III4
+    .5II6IICKMKKNI6
+    .65IIII6KLKKL64
+    .5II6IIIKLKMKI5
+    .66B6I3IKLKMK3I
+    .5I4STS6KLKLN56
+    .66ISUS1KLOMK6I
+    .6I3TVTI2LPKL64
+    .6IISUSR2MOLK55
+    .446STS6KLKLKI6
+    .6IIIIIINMKLK6I
+    .I54III6KLKMK56
+    .54I6.I6NLKLKII
+    .566I.3IKMKKIII
+    .5III.IIKI5II66
 }
 
-# Flipped columns (F) carry their met3 strip on the west. Every sub and cal
-# strip then faces another strip or a sub or cal top plate, and every sub or
-# cal plate that ends a row faces a main unit's strip, never its top plate.
-set facing "UUUFFFUUUFUFFFU"
+# Flipped columns (F) carry their met3 strip on the west. No sub or cal strip
+# faces a TOP plate. The east edge of the sub block faces the TOP plates of
+# the centre column, with a guard in the column gap between them.
+set facing "UUUUUFFUUFUFFFU"
 
 set prefix {
     I cin 6 c6 5 c5 4 c4 3 c3 2 c2 1 c1 R cr B cb
@@ -65,30 +67,38 @@ set bus_pitch   1.00
 set bus_half    0.25
 set stub_pitch  0.80
 
-# Straps in row gaps: node, gap below row, first and last column. No TOP
-# strap crosses a sub or cal track.
+# Straps in row gaps: node, gap below row, first and last column. The TOP
+# units under the middle of the sub block and of the cal block are closed in
+# by sub and cal tracks, so their straps cross a few of those tracks.
 set straps {
     top    -1  1 14
-    top    11  0  2
-    top    11  4  6
-    top    14  7  8
-    top    14 12 13
-    subtop  4  4  5
-    subtop  6  2  4
-    caltop  6  8 12
+    top     7  7  8
+    top    10  5  7
+    top    13  2  4
+    top    14  9 13
+    subtop  4  3  4
+    subtop  6  4  6
+    caltop  3  8 12
+    caltop 10  8  9
 }
 
 # Guards: gap below row, first column and west end, last column and east end
 # (um from the site centres), and the TOP unit whose strip carries the guard
 set guards {
-     0  8 -2.2 11 2.2    0  8
-     1 12 -2.2 12 2.2    1 12
+     0  8 -2.2 12 2.2    0  8
+     3  3 -3.3  3 2.2    3  3
+     4  4 -0.8  6 3.43   4  5
+     6  8 -2.2  8 2.2    7  8
+     8  8 -2.2  8 2.2    8  8
+     9  4 -2.2  6 2.2   10  4
     12 12 -2.2 12 2.2   13 12
-    13  8 -2.2  8 2.2   14  8
-     4  2 -2.2  4 0.8    4  2
-     9  2 -2.2  2 2.2   10  2
-     9  4 -2.2  4 2.2   10  4
-     3  5 -2.2  5 3.3    3  5
+    13  9 -2.2 11 2.2   14  9
+}
+
+# Guards in column gaps: column west of the gap, first and last row. Each
+# hangs from the row guard in the gap above its first row.
+set column_guards {
+     6  5  9
 }
 
 # ------------------------------------------------------------------------------
@@ -309,6 +319,13 @@ dict for {key entry} $site {
     set x [expr {[site_x $column] + ([lindex $entry 1] eq "F" ? 3.10 : -3.10)}]
     rect metal4 [expr {$x - 0.20}] [expr {[site_y [expr {$row - 1}]] - $pitch_y / 2.0}] \
                 [expr {$x + 0.20}] [expr {[site_y $row] - 1.70}]
+}
+
+# Sub plates facing TOP plates across a column gap
+foreach {column first last} $column_guards {
+    set x [expr {[site_x $column] + $pitch_x / 2.0}]
+    rect metal4 [expr {$x - 0.20}] [expr {[site_y [expr {$first - 1}]] - $pitch_y / 2.0}] \
+                [expr {$x + 0.20}] [expr {[site_y $last] - 1.70}]
 }
 
 # ------------------------------------------------------------------------------

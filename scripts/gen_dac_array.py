@@ -46,7 +46,7 @@ RESIZED = {"cr": -1.0}
 # finds a sub span of 15 LSB and a cal span of 15.75 LSB on the extracted array
 # with the converter's loads, so trim them again after any layout change. Sides
 # stay on the 10 nm grid because the kit's generator draws from the centre.
-TRIMMED = {"cb": (2.89, 3.09), "cc": (2.9, 3.07)}
+TRIMMED = {"cb": (2.9, 3.1), "cc": (2.9, 3.06)}
 
 # deliberate errors of the skewed test array, LSB, on one unit of each group
 SKEWED = {"c6": +5.0, "c5": +2.5, "c3": -4.0, "c1": +2.0, "cr": -5.0}
