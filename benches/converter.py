@@ -329,9 +329,10 @@ def main():
     for name in measure.CAPACITOR_NAMES:
         print(f"note: word {name}  stored {stored[name]:+.2f} LSB  expected {expected[name]:+.3f} LSB")
     print(f"note: TOP capacitance {top_ff:.1f} fF with the preamplifier and switches, from the plate weight run")
-    print(f"note: C6 searches A less B at their ends, TOP {balance_measured:+.3f} LSB against "
-          f"{balance_expected:+.3f} LSB from the plate weights, {balance_measured - balance_expected:+.3f} LSB "
-          f"of charge error")
+    if not os.environ.get("SIGNOFF_SEED"):
+        print(f"note: C6 searches A less B at their ends, TOP {balance_measured:+.3f} LSB against "
+              f"{balance_expected:+.3f} LSB from the plate weights, {balance_measured - balance_expected:+.3f} LSB "
+              f"of charge error")
     print(f"note: SUBTOP {values['subtop_low']:.3f} to {values['subtop_high']:.3f} V and CALTOP "
           f"{values['caltop_low']:.3f} to {values['caltop_high']:.3f} V in estimation")
     print(f"note: before sampling instants 3 and 6, TOP {values['top_at_sample2']:.6f} V and "
@@ -342,8 +343,8 @@ def main():
           f"{controller_uw:.1f} uW from OpenSTA on its gate netlist with the same conversions replayed")
     print(f"max_code_error_lsb = {code_error:.4f}")
     if os.environ.get("SIGNOFF_SEED"):
-        print("note: no word error in a mismatch sample: the array run that gives the expected words "
-              "draws its mismatch apart from the converter run")
+        print("note: no word error or search balance in a mismatch sample: the array run that gives the "
+              "expected words and plate weights draws its mismatch apart from the converter run")
     else:
         print(f"max_word_error_lsb = {word_error:.4f}")
     print(f"total_uw = {converter_uw + controller_uw:.2f}")

@@ -39,27 +39,39 @@ The capacitor array is drawn by layout/dac_array.tcl in Magic from the kit's cap
 
 ## 3 Results
 
-Every analog figure below comes from the schematic with estimated wire loads (no block is drawn yet), simulated by `signoff` with the kit's combined models. The flow rows come from the routed controller. A row not met, or not yet run at every corner the specification asks for, stands in signoff/pending with its reason.
+The analog blocks are schematics with estimated wire loads, and the capacitor array is the extracted layout, simulated by `signoff` with the kit's combined models. The skewed test array of calibration_range is a schematic with its own estimates. The flow rows come from the routed controller. A row not met, or not yet built, stands in signoff/pending with its reason.
+
+The rows of the specification are listed below.
 
 | row | limit | figure | run and view |
 |---|---|---|---|
-| conversion_typical | at most 2 LSB | 0.53 LSB | converter bench at tt, transistors, schematic array |
-| code_error | at most 2 LSB | 0.47 to 0.53 LSB over tt, ss_hot, ss_cold, ff_hot | converter bench at each corner, schematic array (the row asks for the extracted array) |
-| code_error_mismatch | at most 2 LSB | 0.36 to 0.56 LSB | converter bench at tt, 3 fixed-seed samples, schematic array |
-| word_error | at most 0.5 LSB | 0.03 (tt) to 0.47 LSB (ff_hot) | converter bench at each corner, schematic array |
-| skewed_code_error | at most 2 LSB | 0.26 to 0.53 LSB over the four corners | converter bench on tests/cases/dac_array_skewed.sp |
-| skewed_word_error | at most 0.5 LSB | 0.22 to 0.31 LSB over the four corners | converter bench on the skewed array |
-| comparator_noise | at most 0.35 mV rms | 0.090 mV rms | .noise estimate of the preamplifier at ss_hot, schematic |
-| power | at most 220 uW | 172 uW | converter bench at tt: 72.5 uW supply and VREF, 99.9 uW controller from OpenSTA |
-| bias_startup | at most 10 us | 0.92 to 1.01 us over the four corners | start-up deck, schematic |
+| conversion_typical | at most 2 LSB | 0.53 LSB | converter bench at tt, extracted array |
+| code_error | at most 2 LSB | 0.34 (ss_cold) to 0.55 LSB (ff_hot) | converter bench at each corner, extracted array |
+| code_error_mismatch | at most 2 LSB | 0.26 to 0.40 LSB | converter bench at tt, 3 fixed-seed samples, extracted array |
+| word_error | at most 0.5 LSB | 0.14 (ss_cold) to 0.22 LSB (ff_hot) | converter bench at each corner, extracted array |
+| comparator_noise | at most 0.35 mV rms | 0.082 mV rms | .noise estimate of the preamplifier at ss_hot, schematic |
+| power | at most 220 uW | 176 uW | converter bench at tt: 73.3 uW supply and VREF, 103 uW controller from OpenSTA |
+| bias_startup | at most 10 us | 1.02 to 1.08 us over the four corners | start-up deck with the preamplifier as load, schematic |
 | logic_reset | 0 unknown bits | 0 | Icarus reset test of the controller RTL |
-| flow_setup | at least 0 ns | 2.05 ns | routed controller, slow corner, 5% derate |
-| flow_hold | at least 0 ns | 0.19 ns | routed controller, fast corner, 5% derate |
+| flow_setup | at least 0 ns | 2.03 ns | routed controller, slow corner, 5% derate |
+| flow_hold | at least 0 ns | 0.20 ns | routed controller, fast corner, 5% derate |
 | flow_violations | 0 | 0 | routed controller, routing and DRC |
 
-All figures are from the CI run of this tree on a clean clone. The DNL, INL, SNDR, model agreement and logic bench rows wait for the real-number model. The word error at ff_hot leaves 0.03 LSB of margin: every word reads about 0.2 LSB high there, for a reason not yet found, and this stands in signoff/pending.
+The project's own rows are listed below.
 
-A converter run at tt took 382 s of wall time on one thread when run alone, within the 10 minutes that each run may take. In CI the eleven converter runs and the flow share the cores, each converter run then takes 650 to 800 s, and the whole of .ci/run took 16 to 17 minutes on 8 cores.
+| row | limit | figure | run and view |
+|---|---|---|---|
+| skewed_code_error | at most 2 LSB | 0.26 to 0.66 LSB over the four corners | converter bench on tests/cases/dac_array_skewed.sp |
+| skewed_word_error | at most 0.5 LSB | 0.15 to 0.20 LSB over the four corners | converter bench on the skewed array |
+| bias_loop_gain | at most 0.8 | 0.45 to 0.50 over the four corners | start-up deck, 0.2 uA step into nbias, schematic |
+| bias_step_overshoot | at most 5% | 0% | start-up deck, schematic |
+| main_residue (dac_array) | at most 6 LSB | 0.26 to 0.34 LSB | drawn-array bench at each corner, extracted array |
+| redundant_word (dac_array) | -6 to -0.3 LSB | -0.87 to -0.84 LSB | drawn-array bench at each corner, extracted array |
+| bit_weight (dac_array) | at most 0.05 LSB | 0.010 to 0.020 LSB | drawn-array bench at each corner, extracted array |
+
+All figures are from the CI run of this tree on a clean clone. The DNL, INL, SNDR, model agreement and logic bench rows wait for the real-number model. The drawn array passes DRC in the kit's KLayout deck and in Magic, and LVS against cells/dac_array.sp. Its sub span is 14.987 to 15.009 LSB over the four corners, and the extraction puts 25.8 fF of wiring on SUBTOP, which the trimmed CB absorbs. The block benches were also run at the crossings of the supply and temperature ranges, outside CI (doc/crossings.rst).
+
+A converter run at tt took 479 s of wall time on one thread when run alone, within the 10 minutes that each run may take. In CI the eleven converter runs and the flow share the cores, each converter run then takes 820 to 870 s, and the whole of .ci/run took 18 minutes on 8 cores.
 
 ## 4 Commands
 
@@ -73,8 +85,8 @@ Run the tests and the sign-off:
 
     make test
 
-`make test` runs the Python and Icarus tests and `signoff run` on every configuration in signoff/, side by side. `make blocks` runs each block bench at typical.
+`make test` runs the Python and Icarus tests and `signoff run` on every configuration in signoff/, side by side. `make blocks` runs each block bench at typical, `make crossings` runs them at the crossings of the ranges, `make balance` runs the converter at ff_hot with reltol 1e-5 and prints its notes, and `make figures` draws the layout plot.
 
 ## 5 Sign-off
 
-The project needs the `signoff` command, which judges every row of signoff/numeral_sar.limits.toml (a copy of the locked limits) and of signoff/calibration_range.toml at their corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending, which CI prints after the run.
+The project needs the `signoff` command, which judges every row of signoff/numeral_sar.limits.toml (a copy of the locked limits), of signoff/calibration_range.toml and of signoff/dac_array.toml (the drawn array's DRC, LVS, extraction and rows) at their corners. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in signoff/pending, which CI prints after the run.
