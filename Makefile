@@ -89,9 +89,9 @@ crossings: all
 # C6's search balance at ff_hot with reltol 1e-5, outside CI
 # ------------------------------------------------------------------------------
 balance: all
-	CONVERTER_RELTOL=1e-5 $(SIGNOFF) sim signoff/numeral_sar.toml converter --corner ff_hot --samples 0 \
-	  --out build/balance
-	@grep -h "^note:" build/balance/spec/converter/ff_hot/command.log
+	@CONVERTER_RELTOL=1e-5 $(SIGNOFF) sim signoff/numeral_sar.toml converter --corner ff_hot --samples 0 \
+	  --out build/balance; status=$$?; \
+	grep -h "^note:" build/balance/spec/converter/ff_hot/command.log; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off, side by side

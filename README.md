@@ -71,6 +71,8 @@ The project's own rows are listed below.
 
 All figures are from the CI run of this tree on a clean clone. The DNL, INL, SNDR, model agreement and logic bench rows wait for the real-number model. The drawn array passes DRC in the kit's KLayout deck and in Magic, and LVS against cells/dac_array.sp. Its sub span is 14.987 to 15.009 LSB over the four corners, and the extraction puts 25.8 fF of wiring on SUBTOP, which the trimmed CB absorbs. The block benches were also run at the crossings of the supply and temperature ranges, outside CI (doc/crossings.rst).
 
+At ff_hot the converter bench stores the same words at reltol 1e-4 (CI) and 1e-5 (`make balance`), and TOP at the end of C6's two searches lies within 0.021 LSB of the charge balance of the plate weights in both runs. The word error left, 0.22 LSB at most, is therefore the search's own quantization at P = 1 (an eighth of an LSB in each difference of counts and another in the stored word's rounding).
+
 A converter run at tt took 479 s of wall time on one thread when run alone, within the 10 minutes that each run may take. In CI the eleven converter runs and the flow share the cores, each converter run then takes 820 to 870 s, and the whole of .ci/run took 18 minutes on 8 cores.
 
 ## 4 Commands
