@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from numeral_sar import controller_power, measure  # noqa: E402
+from numeral_sar.reference import CALS, MAINS, SUBS  # noqa: E402
 
 PERIOD_NS   = 1e3 / 6
 FIRST_EDGE  = 20.0              # ns, first rising clock edge
@@ -249,9 +250,8 @@ def search_balance(rows, times, values, weights, vref):
     the precharge switch's injection: 2 (R6 - C6) plus the difference of the
     cal plates standing at the end, in LSB.
     """
-    lsb = 4 * sum(weights[f"cal{index}"] for index in range(1, 7)) / 63
     def plates_at(moment):
-        before = [values for when, values in rows if when * 1e9 <= moment]
+        before = [state for when, state in rows if when * 1e9 <= moment]
         if not before:
             raise BenchError(f"no events before {moment:.1f} ns")
         return [before[-1][name] for name in CAL]
@@ -264,9 +264,9 @@ def search_balance(rows, times, values, weights, vref):
                              f"{plates_at(moment + 10)})")
         cal.append(bits)
 
-    rest = sum(weights[plate] for plate in measure.PLATES[1:6] + measure.PLATES[7:11])
-    plates = sum((first - second) * weights[f"cal{6 - position}"]
-                 for position, (first, second) in enumerate(zip(*cal)))
+    lsb = measure.cal_lsb(weights)
+    rest = sum(weights[plate] for plate in MAINS[1:] + SUBS)
+    plates = sum((first - second) * weights[plate] for plate, first, second in zip(CALS, *cal))
     expected = (2 * (rest - weights["main6"]) + plates) / lsb
     measured = (values["search_end0"] - values["search_end1"]) * 1e-6 / vref / lsb
     return measured, expected

@@ -168,6 +168,11 @@ def printed_figures(text):
     return values
 
 
+def cal_lsb(weights):
+    """One LSB as the controller counts it: four steps of the cal DAC, the step being its mean."""
+    return 4 * sum(weights[plate] for plate in CALS) / 63
+
+
 def expected_errors(weights):
     """Error word of each main capacitor and CR against its rest, less the nominal 1 LSB.
 
@@ -176,8 +181,7 @@ def expected_errors(weights):
     missing = [plate for plate in PLATES if plate not in weights]
     if missing:
         raise MeasurementError(f"expected_errors lacks the plates {', '.join(missing)}")
-    step = sum(weights[f"cal{index}"] for index in range(1, 7)) / 63
-    lsb = 4 * step
+    lsb = cal_lsb(weights)
     mains = [weights[f"main{index}"] for index in range(6, 0, -1)]
     sub = sum(weights[f"sub{index}"] for index in range(1, 5))
 
