@@ -73,7 +73,7 @@ All figures are from the CI run of this tree on a clean clone. The DNL, INL, SND
 
 At ff_hot the converter bench stores the same words at reltol 1e-4 (CI) and 1e-5 (`make balance`), and TOP at the end of C6's two searches lies within 0.021 LSB of the charge balance of the plate weights in both runs. The word error left, 0.22 LSB at most, is therefore the search's own quantization at P = 1 (an eighth of an LSB in each difference of counts and another in the stored word's rounding).
 
-A converter run at tt took 479 s of wall time on one thread when run alone, within the 10 minutes that each run may take. In CI the eleven converter runs and the flow share the cores, each converter run then takes 820 to 870 s, and the whole of .ci/run took 18 minutes on 8 cores.
+A converter run at tt took 479 s of wall time on one thread when run alone, within the 10 minutes that each run may take. In CI the eleven converter runs and the flow share the cores, each converter run then takes 820 to 870 s, and the whole of .ci/run took 16.5 and 18 minutes on 8 cores in the last two runs.
 
 ## 4 Commands
 
