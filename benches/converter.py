@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from numeral_sar import controller_power, measure  # noqa: E402
-from numeral_sar.reference import CALS, MAINS, SUBS  # noqa: E402
+from numeral_sar.reference import CALS  # noqa: E402
 
 PERIOD_NS   = 1e3 / 6
 FIRST_EDGE  = 20.0              # ns, first rising clock edge
@@ -265,9 +265,8 @@ def search_balance(rows, times, values, weights, vref):
         cal.append(bits)
 
     lsb = measure.cal_lsb(weights)
-    rest = sum(weights[plate] for plate in MAINS[1:] + SUBS)
     plates = sum((first - second) * weights[plate] for plate, first, second in zip(CALS, *cal))
-    expected = (2 * (rest - weights["main6"]) + plates) / lsb
+    expected = (plates - 2 * measure.excesses(weights, "search_balance")["main6"]) / lsb
     measured = (values["search_end0"] - values["search_end1"]) * 1e-6 / vref / lsb
     return measured, expected
 

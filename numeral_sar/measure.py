@@ -173,45 +173,45 @@ def cal_lsb(weights):
     return 4 * sum(weights[plate] for plate in CALS) / 63
 
 
+def excesses(weights, caller):
+    """C_k less its rest R_k for C6..C1 and CR, in the weights' own unit.
+
+    The rest is the main capacitors below and the sub-DAC, as in estimation.
+    """
+    missing = [plate for plate in PLATES if plate not in weights]
+    if missing:
+        raise MeasurementError(f"{caller} lacks the plates {', '.join(missing)}")
+    subs = sum(weights[plate] for plate in SUBS)
+    result = {}
+    for position, plate in enumerate(MAINS):
+        result[plate] = weights[plate] - sum(weights[lower] for lower in MAINS[position + 1:]) - subs
+    result["redundant"] = weights["redundant"] - subs
+    return result
+
+
 def expected_errors(weights):
     """Error word of each main capacitor and CR against its rest, less the nominal 1 LSB.
 
     One LSB is four cal DAC steps, the step being the mean of the whole cal DAC.
     """
-    missing = [plate for plate in PLATES if plate not in weights]
-    if missing:
-        raise MeasurementError(f"expected_errors lacks the plates {', '.join(missing)}")
+    excess = excesses(weights, "expected_errors")
     lsb = cal_lsb(weights)
-    mains = [weights[f"main{index}"] for index in range(6, 0, -1)]
-    sub = sum(weights[f"sub{index}"] for index in range(1, 5))
-
-    errors = {}
-    for position, name in enumerate(CAPACITOR_NAMES[:6]):
-        rest = sum(mains[position + 1:]) + sub
-        errors[name] = (mains[position] - rest) / lsb - 1
-    errors["cr"] = (weights["redundant"] - sub) / lsb - 1
-    return errors
+    return {name: excess[plate] / lsb - 1 for name, plate in zip(CAPACITOR_NAMES, MAINS + ("redundant",))}
 
 
 def array_figures(weights):
     """Residues, CR's word, and sub and cal bit errors, in LSB of the main array.
 
     One LSB is the main array's weight over 1008, a sixteenth of its mean unit.
-    A residue is C_k - R_k - 1 LSB, the rest being the capacitors below and the
-    sub-DAC, as in estimation.
+    A residue is C_k - R_k - 1 LSB.
     """
-    missing = [plate for plate in PLATES if plate not in weights]
-    if missing:
-        raise MeasurementError(f"array_figures lacks the plates {', '.join(missing)}")
+    excess = excesses(weights, "array_figures")
     lsb = sum(weights[plate] for plate in MAINS) / 1008
-    subs = sum(weights[plate] for plate in SUBS)
-    residues = {}
-    for position, plate in enumerate(MAINS):
-        rest = sum(weights[lower] for lower in MAINS[position + 1:]) + subs
-        residues[plate] = (weights[plate] - rest) / lsb - 1
+    residues = {plate: excess[plate] / lsb - 1 for plate in MAINS}
     bits = {plate: weights[plate] / lsb - NOMINAL[plate] for plate in SUBS + CALS}
-    return {"lsb": lsb, "residues": residues, "redundant": (weights["redundant"] - subs) / lsb - 1,
-            "bits": bits, "sub_span": subs / lsb, "cal_span": sum(weights[plate] for plate in CALS) / lsb}
+    return {"lsb": lsb, "residues": residues, "redundant": excess["redundant"] / lsb - 1, "bits": bits,
+            "sub_span": sum(weights[plate] for plate in SUBS) / lsb,
+            "cal_span": sum(weights[plate] for plate in CALS) / lsb}
 
 
 # ------------------------------------------------------------------------------
