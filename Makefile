@@ -11,6 +11,8 @@ BLOCKS  := $(wildcard benches/blocks/*.toml)
 RTL     := rtl/sar_controller.sv rtl/sar_correction.sv
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
+.DEFAULT_GOAL := all
+
 .PHONY: all venv layout figures rtl sim blocks crossings balance yield test pytest signoff clean
 
 # ------------------------------------------------------------------------------
@@ -34,11 +36,14 @@ cells/dac_array.sp: scripts/gen_dac_array.py $(VENV)/installed
 tests/cases/dac_array_skewed.sp: scripts/gen_dac_array.py $(VENV)/installed
 	$(PYTHON) scripts/gen_dac_array.py --skewed > $@
 
-layout: build/layout/dac_array.gds
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-build/layout/dac_array.gds: layout/dac_array.tcl cells/dac_array.sp
+layout: $(LAYOUTS)
+
+# one script a drawn leaf, each writing its own GDS and log
+build/layout/%.gds: layout/%.tcl cells/%.sp
 	mkdir -p build/layout
-	$(MAGIC) layout/dac_array.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 
 # Datasheet plots: the layout with KLayout's Python module, the curves with
@@ -69,7 +74,7 @@ build/rtl/sar_controller_netlist.v: $(RTL) scripts/synth_controller.tcl
 # Whole converter at typical
 # ------------------------------------------------------------------------------
 sim: all
-	$(SIGNOFF) sim signoff/numeral_sar.toml converter --corner tt
+	$(SIGNOFF) sim signoff/numeral_sar.toml converter --corner tt --samples 0
 	@grep -h "^note:" build/signoff/numeral_sar.sim.converter/spec/converter/tt/command.log
 
 # ------------------------------------------------------------------------------
@@ -94,12 +99,14 @@ crossings: all
 	done; exit $$status
 
 # ------------------------------------------------------------------------------
-# C6's search balance at ff_hot with reltol 1e-5, outside CI
+# C6's search balance with reltol 1e-5, outside CI (make balance BALANCE_CORNER=tt)
 # ------------------------------------------------------------------------------
+BALANCE_CORNER ?= ff_hot
+
 balance: all
-	@CONVERTER_RELTOL=1e-5 $(SIGNOFF) sim signoff/numeral_sar.toml converter --corner ff_hot --samples 0 \
-	  --out build/balance; status=$$?; \
-	grep -h "^note:" build/balance/spec/converter/ff_hot/command.log; exit $$status
+	@CONVERTER_RELTOL=1e-5 $(SIGNOFF) sim signoff/numeral_sar.toml converter --corner $(BALANCE_CORNER) --samples 0 \
+	  --out build/balance-$(BALANCE_CORNER); status=$$?; \
+	grep -h "^note:" build/balance-$(BALANCE_CORNER)/spec/converter/$(BALANCE_CORNER)/command.log; exit $$status
 
 # ------------------------------------------------------------------------------
 # DNL over mismatch draws of the model, outside CI

@@ -28,7 +28,8 @@ vautozero  autozero  0 0
 vshort     short     0 0
 
 xbias nbias supply 0 bias
-xdut  top reference outp outn autozero short nbias supply 0 preamp
+xhold reference autozero filtered supply 0 reference_hold
+xdut  top filtered reference outp outn autozero short nbias supply 0 preamp
 
 * latch input gates and wire
 cload_p outp 0 10f

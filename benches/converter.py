@@ -4,6 +4,8 @@
 # ==============================================================================
 import os
 import re
+import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -22,6 +24,11 @@ FIRST_EDGE  = 20.0              # ns, first rising clock edge
 RESET_NS    = 300.0             # rst_n released
 BIAS_CYCLES = 60
 PAIRS       = 1
+
+# Largest time step. Without a TMAX ngspice caps the step at TSTEP, so a
+# 0.5 ns TSTEP forced small steps through every quiet half cycle. At 5 ns
+# the words, codes and C6's balance match the reltol 1e-5 run (make balance).
+STEP_NS     = float(os.environ.get("CONVERTER_STEP_NS", "5"))
 
 # Eight DC levels: both ends of the range and either side of the C5 and C6 transitions
 LEVELS = (0.010, 0.280, 0.296, 0.586, 0.598, 0.890, 0.904, 1.190)
@@ -66,6 +73,19 @@ def schedule():
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+# ngspice lowercases the d_cosim model's sim_args, so the controller is copied
+# into the run folder, where ngspice runs, and named there without capitals.
+CONTROLLER = "controller.vvp"
+
+
+def controller_model():
+    return f'.model sar_controller_cosim d_cosim simulation="ivlng" sim_args=["{CONTROLLER}"]'
+
+
+def place_controller(folder):
+    shutil.copyfile(ROOT / "build/rtl/sar_controller.vvp", Path(folder) / CONTROLLER)
+
+
 def deck(header, netlist, vdd, vref, times, folder):
     samples = times["samples"]
     stop = samples[-1] + 14 * PERIOD_NS
@@ -90,7 +110,7 @@ def deck(header, netlist, vdd, vref, times, folder):
         f".include {ROOT / 'cells/numeral_sar.sp'}",
         f".include {cells}",
         *([f".options reltol={os.environ['CONVERTER_RELTOL']}"] if os.environ.get("CONVERTER_RELTOL") else []),
-        f'.model sar_controller_cosim d_cosim simulation="ivlng" sim_args=["{ROOT / "build/rtl/sar_controller.vvp"}"]',
+        controller_model(),
         "",
         "* supplies and input, each through a real source impedance",
         f"vsupply    vdd_source 0 {vdd}",
@@ -129,7 +149,7 @@ def deck(header, netlist, vdd, vref, times, folder):
         ".control",
         "save i(vsupply) i(vreference) v(vref) v(xconverter.subtop) v(xconverter.caltop) v(xconverter.top) "
         "v(xconverter.xcomparator.outp) v(xconverter.xcomparator.outn)",
-        f"tran 0.5n {stop:.3f}n",
+        f"tran {STEP_NS:g}n {stop:.3f}n",
         f"meas tran subtop_low min v(xconverter.subtop) {window}",
         f"meas tran subtop_high max v(xconverter.subtop) {window}",
         f"meas tran caltop_low min v(xconverter.caltop) {window}",
@@ -157,7 +177,7 @@ def deck(header, netlist, vdd, vref, times, folder):
         lines.append(f"meas tran search_end{index} find top_uv at={moment:.3f}n")
         lines.append(f'echo "search_end{index} = $&search_end{index}"')
     lines += [
-        f"eprint {' '.join(EVENTS)} > {folder / 'events.txt'}",
+        f"eprint {' '.join(EVENTS)} > events.txt",
         ".endc",
         ".end",
     ]
@@ -286,10 +306,14 @@ def main():
     times = schedule()
     path = folder / "converter.sp"
     path.write_text(deck(header, netlist, vdd, vref, times, folder))
+    place_controller(folder)
     began = time.time()
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
                             timeout=3600)
     elapsed = time.time() - began
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    processor = after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime
     (folder / "converter.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited with {result.returncode}; see {folder / 'converter.log'}")
@@ -330,7 +354,8 @@ def main():
     converter_uw = -(values["supply_current"] * vdd + values["reference_current"] * vref) * 1e6
 
     print(f"note: pairs P = {PAIRS}; ngspice devices are silent in transient, so one pair suffices")
-    print(f"note: ngspice run took {elapsed:.0f} s of wall time on one thread")
+    print(f"note: ngspice run took {elapsed:.0f} s of wall time and {processor:.0f} s of processor time "
+          f"on one thread, largest step {STEP_NS:g} ns")
     for level, (_, data, raw) in zip(LEVELS, conversions):
         print(f"note: level {level:.3f} V  code {data:4d}  raw {raw:012b}")
     for name in measure.CAPACITOR_NAMES:

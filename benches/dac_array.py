@@ -15,7 +15,7 @@ from numeral_sar import measure  # noqa: E402
 # The converter's loads on TOP and SUBTOP come from their schematics: listed
 # as undrawn cells of a kind analog configuration, they would hold every row
 # to the schematic.
-LOADS = [ROOT / "cells" / f"{name}.sp" for name in ("bias", "preamp", "top_switches")]
+LOADS = [ROOT / "cells" / f"{name}.sp" for name in ("bias", "reference_hold", "preamp", "top_switches")]
 
 
 class BenchError(RuntimeError):

@@ -23,7 +23,7 @@ from numeral_sar.reference import CALS, MAINS, PLATES, SUBS  # noqa: E402
 RESET_SOURCES = ["rtl/sar_controller.sv", "rtl/sar_correction.sv", "benches/reset_check.sv"]
 BENCH_SOURCES = ["rtl/sar_controller.sv", "rtl/sar_correction.sv", "model/numeral_sar_model.sv",
                  "benches/logic_bench.sv"]
-LOADS         = ["cells/bias.sp", "cells/preamp.sp", "cells/top_switches.sp"]
+LOADS         = ["cells/bias.sp", "cells/reference_hold.sp", "cells/preamp.sp", "cells/top_switches.sp"]
 SKEWED        = "tests/cases/dac_array_skewed.sp"
 
 OFFSET_LSB    = 0.2             # comparator offset at TOP

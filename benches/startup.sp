@@ -21,7 +21,8 @@ rreference reference_ideal vref 5
 * seventeen tails, read through vsense.
 xbias   nbias vdd 0 bias
 vsense  vdd preamp_supply 0
-xpreamp vref vref outp outn vdd 0 nbias preamp_supply 0 preamp
+xreference vref vdd vref_filtered preamp_supply 0 reference_hold
+xpreamp vref vref_filtered vref outp outn vdd 0 nbias preamp_supply 0 preamp
 clatchp outp 0 10f $ latch input gates
 clatchn outn 0 10f
 

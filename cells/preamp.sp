@@ -13,29 +13,10 @@
 * For the same noise bandwidth they settle to 0.05 LSB sooner than a single
 * dominant pole, which the decisions after CR need.
 
-* The reference low-pass holds its capacitor while autozero is low. A plain
-* RC leaks the charge that the pair kicks onto it in a large decision and
-* gives it back over its own time constant: with 190 kOhm and 2 pF it left
-* 0.5 mV on the reference 80 ns after a 0.3 V overdrive at tt. Held, the node
-* gets the charge back when the pair rebalances, and its value at the
-* sampling instant is stored with the offset.
+* The reference input inn is the held low-pass of reference_hold in the
+* 10-bit converter, and the N array's top plate in the 12-bit one.
 
-* The tracking kick also reaches the held node through the pair, and the
-* first stage must follow its recovery before the sampling instant. The
-* filter's resistor is therefore short and its switch wide.
-
-.subckt preamp top vref outp outn autozero short nbias vdd vss
-
-* ------------------------------------------------------------------------------
-* Reference low-pass and hold
-* ------------------------------------------------------------------------------
-xrfilter   vref          vref_rc                     vss  sky130_fd_pr__res_high_po_0p35 l=1 $ 2.5 kOhm
-xhold      vref_rc       autozero_n    vref_filtered vref sky130_fd_pr__pfet_01v8_lvt w=4   l=0.35 ad=1.16  as=1.16  pd=8.58 ps=8.58 $ well on vref: no junction bias at the held level
-xholddummy vref_filtered autozero_late vref_filtered vref sky130_fd_pr__pfet_01v8_lvt w=2.6 l=0.35 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ turns on after xhold opens and takes back its charge; most of it lands on the capacitor side, so wider than half
-xcfilter0  vref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 4 x 0.49 pF: keeps the tail's noise off the held gate
-xcfilter1  vref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xcfilter2  vref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xcfilter3  vref_filtered vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+.subckt preamp inp inn vref outp outn autozero short nbias vdd vss
 
 * ------------------------------------------------------------------------------
 * Control inverters
@@ -44,16 +25,26 @@ xinvshortp short_n       short      vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.1
 xinvshortn short_n       short      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinvzerop  autozero_n    autozero   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinvzeron  autozero_n    autozero   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xinvlatep  autozero_late autozero_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xinvlaten  autozero_late autozero_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * First stage
 * ------------------------------------------------------------------------------
-xm1top first_n top           tail1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ deep weak inversion for gm/Id; 32 um2 for flicker noise
-xm1ref first_p vref_filtered tail1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matched to xm1top
-xr1p   vdd first_p vss sky130_fd_pr__res_high_po_0p35 l=24                  $ 23 kOhm: 0.3 V drop keeps overdrive swings small, gain near 6
-xr1n   vdd first_n vss sky130_fd_pr__res_high_po_0p35 l=24                  $ matched to xr1p
+xm1top first_n inp           tail1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ deep weak inversion for gm/Id; 32 um2 for flicker noise
+xm1ref first_p inn           tail1 vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matched to xm1top
+
+* Each load is a chain of segments, so that the two of a pair can be
+* interdigitated. Every segment adds the resistance of its two contact
+* heads, so a chain is shorter in all than the one resistor it replaces.
+xr1p_0  vdd      load1p_1 vss sky130_fd_pr__res_high_po_0p35 l=4.02 $ 4.65 kOhm, five give 23 kOhm: 0.3 V drop keeps overdrive swings small, gain near 6
+xr1p_1  load1p_1 load1p_2 vss sky130_fd_pr__res_high_po_0p35 l=4.02
+xr1p_2  load1p_2 load1p_3 vss sky130_fd_pr__res_high_po_0p35 l=4.02
+xr1p_3  load1p_3 load1p_4 vss sky130_fd_pr__res_high_po_0p35 l=4.02
+xr1p_4  load1p_4 first_p  vss sky130_fd_pr__res_high_po_0p35 l=4.02
+xr1n_0  vdd      load1n_1 vss sky130_fd_pr__res_high_po_0p35 l=4.02 $ matched to xr1p
+xr1n_1  load1n_1 load1n_2 vss sky130_fd_pr__res_high_po_0p35 l=4.02
+xr1n_2  load1n_2 load1n_3 vss sky130_fd_pr__res_high_po_0p35 l=4.02
+xr1n_3  load1n_3 load1n_4 vss sky130_fd_pr__res_high_po_0p35 l=4.02
+xr1n_4  load1n_4 first_n  vss sky130_fd_pr__res_high_po_0p35 l=4.02
 
 * tail: thirteen copies of the bias unit, 26 uA
 xt1_0 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -99,8 +90,35 @@ xresetn second_n autozero_n vref vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 
 * ------------------------------------------------------------------------------
 xm2p outn second_p tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small gate keeps the coupling loss near 12%
 xm2n outp second_n tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xm2p
-xr2p vdd outp vss sky130_fd_pr__res_high_po_0p35 l=143 $ 134 kOhm: latch common mode 1.50 V at ff 1.98 V -40 C, 0.91 V at ss_hot
-xr2n vdd outn vss sky130_fd_pr__res_high_po_0p35 l=143 $ matched to xr2p
+* loads: chains like the first stage's
+xr2p_0  vdd       load2p_1  vss sky130_fd_pr__res_high_po_0p35 l=9.31 $ 9.58 kOhm, fourteen give 134 kOhm: latch common mode 1.50 V at ff 1.98 V -40 C, 0.91 V at ss_hot
+xr2p_1  load2p_1  load2p_2  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2p_2  load2p_2  load2p_3  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2p_3  load2p_3  load2p_4  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2p_4  load2p_4  load2p_5  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2p_5  load2p_5  load2p_6  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2p_6  load2p_6  load2p_7  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2p_7  load2p_7  load2p_8  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2p_8  load2p_8  load2p_9  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2p_9  load2p_9  load2p_10 vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2p_10 load2p_10 load2p_11 vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2p_11 load2p_11 load2p_12 vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2p_12 load2p_12 load2p_13 vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2p_13 load2p_13 outp      vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2n_0  vdd       load2n_1  vss sky130_fd_pr__res_high_po_0p35 l=9.31 $ matched to xr2p
+xr2n_1  load2n_1  load2n_2  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2n_2  load2n_2  load2n_3  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2n_3  load2n_3  load2n_4  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2n_4  load2n_4  load2n_5  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2n_5  load2n_5  load2n_6  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2n_6  load2n_6  load2n_7  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2n_7  load2n_7  load2n_8  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2n_8  load2n_8  load2n_9  vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2n_9  load2n_9  load2n_10 vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2n_10 load2n_10 load2n_11 vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2n_11 load2n_11 load2n_12 vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2n_12 load2n_12 load2n_13 vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2n_13 load2n_13 outn      vss sky130_fd_pr__res_high_po_0p35 l=9.31
 
 * tail: four copies of the bias unit, 8 uA
 xt2_0 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -119,22 +137,9 @@ xs2p outp short_n outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 * ------------------------------------------------------------------------------
 * Bias filter
 * ------------------------------------------------------------------------------
-* The bias diode's noise reaches the output through the held reference gate,
+* The bias diode's noise reaches the output through the reference gate,
 * and the first tail's drain kicks nbias in overdrive. About 0.5 pF against
 * the diode's 25 kOhm filters both above 10 MHz.
 xcbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.49 pF
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-cwire_top      top           vss 5f  $ wire estimate, to the array
-cwire_filtered vref_filtered vss 3f  $ wire estimate
-cwire_rc       vref_rc       vss 2f  $ wire estimate
-cwire_first_p  first_p       vss 4f  $ wire estimate
-cwire_first_n  first_n       vss 4f  $ wire estimate
-cwire_second_p second_p      vss 2f  $ wire estimate
-cwire_second_n second_n      vss 2f  $ wire estimate
-cwire_outp     outp          vss 5f  $ wire estimate, to the latch
-cwire_outn     outn          vss 5f  $ wire estimate, to the latch
 
 .ends preamp

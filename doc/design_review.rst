@@ -5,7 +5,7 @@
 1 Design review
 ===============
 
-The plan was read three times against the specification before circuits were drawn, each time by readers who had no part in it. Every finding came with a worked failing case, and the plan carries every fix. The table below gives the case, its severity, the fix and the test or run that covers it in this tree.
+The plan was read three times against the specification before circuits were drawn, each time by readers who had no part in it. Every finding came with a worked failing case, and the plan carries every fix. A fourth reading, of the drawn leaves and the differential 12-bit converter, added R23 to R27, and R27 was found by measuring CI. The table below gives the case, its severity, the fix and the test or run that covers it in this tree.
 
 ==== ================================================ ======== ================================================ ================================================
 id   failing case                                     severity fix                                              covered by
@@ -70,6 +70,19 @@ R22  the default reltol leaves charge errors in       medium   converter benches
                                                                switch opening on the plate swap edge, now       weights (the same within 0.002 LSB at reltol
                                                                opened half a cycle before it (doc/failures.rst  1e-4 and 1e-5 at tt); make balance runs ff_hot
                                                                F33)                                             at 1e-5
+R23  per-half correction words of the 12-bit          high     one chained word a capacitor from the summed     open: numeral_sar12 is not built yet (its own
+     converter put two roundings on every transition           means of both halves, rounded once to 12 bits    issue covers dnl12 and the logic bench's sum
+                                                                                                                check)
+R24  sixteen pairs leave the 12-bit words too noisy   high     P up to 128 for numeral_sar12                    open: numeral_sar12 is not built yet (dnl12 and
+     at ff_hot                                                                                                  inl12 from the model at P = 128)
+R25  the 12-bit transistor runs do not fit CI         high     shorter 12-bit runs (estimation of each half,    open for numeral_sar12; .ci/run prints its
+                                                               conversions from written words); the sampler     processor time
+                                                               bench simulates 64 samples (128 us)
+R26  the 12-bit halves' sub-DAC steps differ and      medium   the behavioural check sets the sub-DAC at both   open: numeral_sar12 is not built yet
+     nothing absorbs it at the 0.9% figure                     MIM figures before any circuit
+R27  the converter bench's 0.5 ns step caps CI time,  medium   CI planned by processor time, printed at the end converter bench at tt and ff_hot against make
+     and CI time varies twofold between machines               of .ci/run; the converter bench's largest step   balance at reltol 1e-5 (same codes and stored
+                                                               is 5 ns, taken from the deck's accuracy          words); .ci/run's processor time
 ==== ================================================ ======== ================================================ ================================================
 
 2 Cases of the second review

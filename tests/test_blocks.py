@@ -18,7 +18,7 @@ MODELS = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.s
           "continuous/models_capacitors.spice", "corners/tt.spice", "corners/tt/specialized_cells.spice",
           "rescap/res_typical__cap_typical.spice", "rescap/res_typical__cap_typical__lin.spice"]
 SWITCHES = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1"]
-CELLS    = ["bias", "preamp", "latch", "top_switches"]
+CELLS    = ["bias", "reference_hold", "preamp", "latch", "top_switches"]
 
 
 def typical_header(path):

@@ -20,8 +20,10 @@ cunit c0 c1 {2e-15 * (w + 0.15) * (l + 0.15)}
 FAKE_LOADS = """.subckt bias nbias vdd vss
 rbias nbias vss 1meg
 .ends
-.subckt preamp top vref outp outn autozero short nbias vdd vss
-cinput top vss 184f
+.subckt reference_hold vref autozero vref_filtered vdd vss
+.ends
+.subckt preamp inp inn vref outp outn autozero short nbias vdd vss
+cinput inp vss 184f
 .ends
 .subckt top_switches top subtop caltop vref precharge precharge_n reset reset_n vdd vss
 creset subtop vss {subtop_load}

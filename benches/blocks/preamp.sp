@@ -94,13 +94,17 @@ bhold_d reference top_d i = 1m*v(hold)*(v(reference) - v(top_d))
 * ------------------------------------------------------------------------------
 xbias nbias supply 0 bias
 
-xdut_a top_a reference outp_a outn_a autozero short nbias supply_a 0 preamp
-xdut_b top_b reference outp_b outn_b autozero short nbias supply_b 0 preamp
+xhold_a reference autozero filtered_a supply_a 0 reference_hold
+xhold_b reference autozero filtered_b supply_b 0 reference_hold
+xdut_a  top_a filtered_a reference outp_a outn_a autozero short nbias supply_a 0 preamp
+xdut_b  top_b filtered_b reference outp_b outn_b autozero short nbias supply_b 0 preamp
 
 xbias_c nbias_c supply_c 0 bias
 xbias_d nbias_d supply_d 0 bias
-xdut_c  top_c reference outp_c outn_c autozero short nbias_c supply_c 0 preamp
-xdut_d  top_d reference outp_d outn_d autozero short nbias_d supply_d 0 preamp
+xhold_c reference autozero filtered_c supply_c 0 reference_hold
+xhold_d reference autozero filtered_d supply_d 0 reference_hold
+xdut_c  top_c filtered_c reference outp_c outn_c autozero short nbias_c supply_c 0 preamp
+xdut_d  top_d filtered_d reference outp_d outn_d autozero short nbias_d supply_d 0 preamp
 
 * latch input gates and wire
 cload_pa outp_a 0 10f

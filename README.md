@@ -27,10 +27,11 @@ The capacitor array is drawn by layout/dac_array.tcl in Magic from the kit's cap
 | block | file | bench |
 |---|---|---|
 | sampler | cells/sampler.sp | benches/blocks/sampler.sp |
+| reference hold | cells/reference_hold.sp | benches/blocks/preamp.sp, benches/comparator_noise.sp |
 | preamplifier | cells/preamp.sp | benches/blocks/preamp.sp, benches/comparator_noise.sp |
 | latch | cells/latch.sp | benches/blocks/latch.sp |
 | bias | cells/bias.sp | benches/startup.sp |
-| comparator | cells/comparator.sp | (level above preamplifier, latch and bias) |
+| comparator | cells/comparator.sp | (level above reference hold, preamplifier, latch and bias) |
 | capacitor array | cells/dac_array.sp, written by scripts/gen_dac_array.py; layout/dac_array.tcl draws it | benches/dac_array.py, benches/converter.py |
 | top-plate switches | cells/top_switches.sp | benches/converter.py |
 | recovery timer | cells/recovery_timer.sp | benches/converter.py |
@@ -80,7 +81,7 @@ All figures are from one CI run of this tree on a clean clone, in which all thre
 
 At ff_hot the converter bench stores the same words at reltol 1e-4 (CI) and 1e-5 (`make balance`), and TOP at the end of C6's two searches lies within 0.021 LSB of the charge balance of the plate weights in both runs. The word error left, 0.22 LSB at most, is therefore the search's own quantization at P = 1.
 
-A converter run at tt took 479 s of wall time on one thread when run alone, within the 10 minutes that each run may take. In CI the eleven converter runs and the model bench share the cores first, each converter run then taking 820 to 1010 s; the flow, the logic bench and the rest of the model runs follow, then the three planted-fault runs. The whole of .ci/run took 24.2 minutes (1451 s) on 8 cores on a clean clone of this tree with an empty HOME, and 22.2 minutes (1334 s) on a later clone with the locked limits beside it, where `signoff run` also compared the lock; both gave the same figures. On the tree before it, with the flow on two threads (693 s after the converter runs) and the logic bench's twenty mismatch draws run one at a time (214 s, again in the planted-fault run), it took 32.2 minutes, over the 30-minute aim; the flow now routes and checks DRC on six threads (421 s alone, with the same slack and routing) and the draws run four at a time.
+CI is planned by processor time, because a later machine may have two cores and 120 minutes. .ci/run prints its wall and processor time (user and system, of every process it waited for) as its last line. The converter bench's largest time step is 5 ns. With `tran 0.5n` ngspice capped every step at 0.5 ns, since it takes the smaller of TSTEP and a fiftieth of the span as its largest step. One converter run at tt, run alone through `signoff sim` with its plate weight run, took 1,124 s of processor time with the 0.5 ns step and 570 s with 5 ns. At tt the 5 ns run gave the same eight codes, the same seven stored words and the same C6 balance (+0.217 LSB) as the 0.5 ns run and as `make balance BALANCE_CORNER=tt` (reltol 1e-5, 1,085 s). At ff_hot the 5 ns run and `make balance` (reltol 1e-5) gave the same codes and stored words, and C6's balance differed by 0.002 LSB (-0.292 against -0.294 LSB, against -0.270 LSB from the plate weights). A longer step was not tried.
 
 ## 4 Commands
 
@@ -88,13 +89,13 @@ Set up and run the whole converter at typical (it prints the codes of the eight 
 
     make sim
 
-`make` first builds a Python virtual environment in build/venv from requirements.txt (numpy, scipy, pytest) with whatever `python3` comes first on PATH, or the one named by `make PYTHON3=...`. Every script and bench runs in it.
+`make sim` is one run at tt, without the mismatch samples. `make`, whose default target is all, first builds a Python virtual environment in build/venv from requirements.txt (numpy, scipy, pytest) with whatever `python3` comes first on PATH, or the one named by `make PYTHON3=...`. Every script and bench runs in it. It then writes the array netlists, the controller's simulation and gate netlist, and every drawn layout under build/layout/.
 
 Run the tests and the sign-off:
 
     make test
 
-`make test` runs the Python and Icarus tests and `signoff run` on every configuration in signoff/, side by side. `make blocks` runs each block bench at typical, `make crossings` runs them at the crossings of the ranges, `make balance` runs the converter at ff_hot with reltol 1e-5 and prints its notes, `make yield` runs the model's DNL over 300 mismatch draws at each of the kit's two MIM mismatch figures (about 45 minutes on two cores, into build/yield.txt), and `make figures` draws the layout plot and, from the last sign-off run, the datasheet's curves (it installs matplotlib from requirements-figures.txt).
+`make test` runs the Python and Icarus tests and `signoff run` on every configuration in signoff/, side by side. `make blocks` runs each block bench at typical, `make crossings` runs them at the crossings of the ranges, `make balance` runs the converter at ff_hot with reltol 1e-5 and prints its notes (`make balance BALANCE_CORNER=tt` at tt), `make yield` runs the model's DNL over 300 mismatch draws at each of the kit's two MIM mismatch figures (about 45 minutes on two cores, into build/yield.txt), and `make figures` draws the layout plot and, from the last sign-off run, the datasheet's curves (it installs matplotlib from requirements-figures.txt).
 
 ## 5 Sign-off
 
