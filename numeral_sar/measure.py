@@ -96,7 +96,8 @@ def weights_deck(header, netlist, vdd, vref, loads=()):
              f"vsupply vdd 0 {vdd}",
              f"vreference vref 0 {vref}",
              "xbias nbias vdd 0 bias",
-             "xpreamp top vref outp outn vdd 0 nbias vdd 0 preamp",
+             "xreference vref vdd vref_filtered vdd 0 reference_hold",
+             "xpreamp top vref_filtered vref outp outn vdd 0 nbias vdd 0 preamp",
              "xswitches top subtop caltop vref 0 vdd 0 vdd vdd 0 top_switches",
              "",
              "* SUBTOP and CALTOP start at ground, as after a reset",
@@ -287,3 +288,59 @@ def sine_levels(signal_bin, low, high, dbfs=-0.5, points=RECORD):
     centre = (low + high) / 2
     amplitude = (high - low) / 2 * 10 ** (dbfs / 20)
     return centre + amplitude * np.sin(2 * np.pi * signal_bin * np.arange(points) / points)
+
+
+# ------------------------------------------------------------------------------
+# Held values of the sampler
+# ------------------------------------------------------------------------------
+HELD_POINTS = 64
+
+
+def read_held(path, points=HELD_POINTS):
+    """Read 'index volts' lines of held values, indices 0 to points - 1 in order."""
+    try:
+        with open(path) as handle:
+            lines = handle.readlines()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read held values ({error.strerror})") from None
+
+    values = []
+    for number, line in enumerate(lines, 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        fields = text.split()
+        try:
+            index, value = int(fields[0]), float(fields[1])
+        except (ValueError, IndexError):
+            raise MeasurementError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
+        if len(fields) != 2 or index != len(values) or not np.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: expected 'index volts' for sample {len(values)}, "
+                                   f"got {line.strip()!r}")
+        values.append(value)
+
+    if len(values) != points:
+        raise MeasurementError(f"{path}: {len(values)} held values, {points} expected")
+    return np.array(values)
+
+
+def held_sndr(values, signal_bin, points=HELD_POINTS):
+    """SNDR in dB of a coherent record of held analog values.
+
+    As sndr, but for voltages with no quantizer: a record with no noise or
+    distortion at all gives a very large figure, never an error.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size != points or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"held_sndr needs {points} finite values, got {values.size}")
+    if not 0 < signal_bin < points // 2 or np.gcd(signal_bin, points) != 1:
+        raise MeasurementError(f"bin {signal_bin} is not coherent with {points} points")
+
+    spectrum = np.abs(np.fft.rfft(values - values.mean())) ** 2
+    spectrum[1:-1] *= 2
+    tone = int(np.argmax(spectrum[1:])) + 1
+    if tone != signal_bin:
+        raise MeasurementError(f"the record's tone is in bin {tone}, not in bin {signal_bin}")
+    signal = spectrum[signal_bin]
+    rest = max(spectrum[1:].sum() - signal, signal * 1e-30)
+    return float(10 * np.log10(signal / rest))
