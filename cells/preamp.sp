@@ -62,8 +62,8 @@ xt1_11 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 xt1_12 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * band limit
-xc1p first_p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 206 fF: first pole
-xc1n first_n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xc1p first_p vss sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05 $ 169 fF: with the 45 fF of drawn wiring on first_p, the first pole that 206 fF alone set at cap high
+xc1n first_n vss sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05
 
 * output short
 xs1n first_p short   first_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm against 2 x 23 kOhm
@@ -90,35 +90,24 @@ xresetn second_n autozero_n vref vdd sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 
 * ------------------------------------------------------------------------------
 xm2p outn second_p tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small gate keeps the coupling loss near 12%
 xm2n outp second_n tail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xm2p
+
 * loads: chains like the first stage's
-xr2p_0  vdd       load2p_1  vss sky130_fd_pr__res_high_po_0p35 l=9.31 $ 9.58 kOhm, fourteen give 134 kOhm: latch common mode 1.50 V at ff 1.98 V -40 C, 0.91 V at ss_hot
-xr2p_1  load2p_1  load2p_2  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2p_2  load2p_2  load2p_3  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2p_3  load2p_3  load2p_4  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2p_4  load2p_4  load2p_5  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2p_5  load2p_5  load2p_6  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2p_6  load2p_6  load2p_7  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2p_7  load2p_7  load2p_8  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2p_8  load2p_8  load2p_9  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2p_9  load2p_9  load2p_10 vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2p_10 load2p_10 load2p_11 vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2p_11 load2p_11 load2p_12 vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2p_12 load2p_12 load2p_13 vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2p_13 load2p_13 outp      vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2n_0  vdd       load2n_1  vss sky130_fd_pr__res_high_po_0p35 l=9.31 $ matched to xr2p
-xr2n_1  load2n_1  load2n_2  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2n_2  load2n_2  load2n_3  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2n_3  load2n_3  load2n_4  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2n_4  load2n_4  load2n_5  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2n_5  load2n_5  load2n_6  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2n_6  load2n_6  load2n_7  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2n_7  load2n_7  load2n_8  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2n_8  load2n_8  load2n_9  vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2n_9  load2n_9  load2n_10 vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2n_10 load2n_10 load2n_11 vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2n_11 load2n_11 load2n_12 vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2n_12 load2n_12 load2n_13 vss sky130_fd_pr__res_high_po_0p35 l=9.31
-xr2n_13 load2n_13 outn      vss sky130_fd_pr__res_high_po_0p35 l=9.31
+xr2p_0  vdd      load2p_1 vss sky130_fd_pr__res_high_po_0p35 l=17.02 $ 16.8 kOhm, eight give 134 kOhm: latch common mode 1.50 V at ff 1.98 V -40 C, 0.91 V at ss_hot
+xr2p_1  load2p_1 load2p_2 vss sky130_fd_pr__res_high_po_0p35 l=17.02
+xr2p_2  load2p_2 load2p_3 vss sky130_fd_pr__res_high_po_0p35 l=17.02
+xr2p_3  load2p_3 load2p_4 vss sky130_fd_pr__res_high_po_0p35 l=17.02
+xr2p_4  load2p_4 load2p_5 vss sky130_fd_pr__res_high_po_0p35 l=17.02
+xr2p_5  load2p_5 load2p_6 vss sky130_fd_pr__res_high_po_0p35 l=17.02
+xr2p_6  load2p_6 load2p_7 vss sky130_fd_pr__res_high_po_0p35 l=17.02
+xr2p_7  load2p_7 outp     vss sky130_fd_pr__res_high_po_0p35 l=17.02
+xr2n_0  vdd      load2n_1 vss sky130_fd_pr__res_high_po_0p35 l=17.02 $ matched to xr2p
+xr2n_1  load2n_1 load2n_2 vss sky130_fd_pr__res_high_po_0p35 l=17.02
+xr2n_2  load2n_2 load2n_3 vss sky130_fd_pr__res_high_po_0p35 l=17.02
+xr2n_3  load2n_3 load2n_4 vss sky130_fd_pr__res_high_po_0p35 l=17.02
+xr2n_4  load2n_4 load2n_5 vss sky130_fd_pr__res_high_po_0p35 l=17.02
+xr2n_5  load2n_5 load2n_6 vss sky130_fd_pr__res_high_po_0p35 l=17.02
+xr2n_6  load2n_6 load2n_7 vss sky130_fd_pr__res_high_po_0p35 l=17.02
+xr2n_7  load2n_7 outn     vss sky130_fd_pr__res_high_po_0p35 l=17.02
 
 * tail: four copies of the bias unit, 8 uA
 xt2_0 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -127,8 +116,8 @@ xt2_2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xt2_3 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * band limit
-xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ 34 fF plus the latch: second pole, scaled with xr2p
-xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc2p outp vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 $ 27 fF plus the latch and the 15 fF of drawn wiring on outp and its chain: second pole, scaled with xr2p
+xc2n outn vss sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * output short
 xs2n outp short   outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same switch as the first stage

@@ -34,10 +34,4 @@ xinvzeron  autozero_n    autozero   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.1
 xinvlatep  autozero_late autozero_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xinvlaten  autozero_late autozero_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-cwire_filtered vref_filtered vss 3f  $ wire estimate, to the preamplifier
-cwire_rc       vref_rc       vss 2f  $ wire estimate
-
 .ends reference_hold
