@@ -96,12 +96,4 @@ xswitch bottom gate vin boost_bottom sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 
 * ------------------------------------------------------------------------------
 xclamp bottom clamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bottom within 1 uV of ground in 30 ns; long, as its leakage loads vin
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-cwire_gate         gate         vss 5f  $ wire estimate
-cwire_discharge    discharge    vss 2f  $ wire estimate
-cwire_boost_top    boost_top    vss 6f  $ wire estimate, with the n-well of xboost and xcharge_high
-cwire_boost_bottom boost_bottom vss 20f $ wire estimate, with the met3 plate and the p-well to deep n-well
-
 .ends sampler

@@ -140,4 +140,34 @@ F43  CI took 32.2 minutes on 8 cores against its      the flow could start only 
      ea43d35)                                         s); the logic bench ran its twenty mismatch      the draws run four at a time: 24.2 minutes on a
                                                       draws one at a time (214 s), again in the        clean clone of a4117e0
                                                       planted-fault run
+F44  top_switches layout: a switch's gate contact     the generator's 0.44 um finger pitch, with       fingers at a 0.46 um pitch, and the cell written
+     0.20 um from the neighbouring dummy's poly end,  switch and dummy fingers of different gate lines flat so that the overlapping diffusion contacts
+     under the 0.21 um poly spacing                   side by side                                     are cut again as one column
+F45  top_switches layout: notches in the drawn n-well the generator's own n-wells reach past the gate  the drawn wells sized from the measured
+     under the 1.27 um well spacing (nwell.2a, hvi.5) contacts, beyond the smaller drawn well          generator wells, covering them
+F46  preamp extracted: fine settling 91.9 ns at       about 45 fF of wiring on first_p and first_n     storage plates moved clear of the out tracks,
+     ss_hot against 83 ns on the first draw           against a 4 fF estimate, out tracks under the    xc2 placed on them, second loads cut to 8
+                                                      storage plates (Miller coupling into the first   segments, port tracks ended at their last
+                                                      stage), and 13 inner nodes of about 1.9 fF in    device, and xc1 and xc2 shrunk by the drawn
+                                                      each 14-segment second-load chain                wiring (75.3 ns at ss_hot, extracted)
+F47  preamp LVS: interdigitated load segments of the  LVS and the simulator count each segment's       the schematic writes each load as its chain,
+     schematic's length would read 12% (first loads)  contact heads, so a chain of segments is longer  with the heads counted in each segment's length
+     and 7% (second loads) high                       than one resistor of the same body length        (23.3 and 134.1 kOhm as before)
+F48  preamp extracted: short_n put 1.8 fF and         the control lines to the east inverters ran      each line also runs west as far as it runs under
+     autozero_n 1.1 fF on first_n and nothing on      under the east storage plate only                the east plate; first_p and first_n now differ
+     first_p                                                                                           by 0.65 fF
+F49  reference_hold layout: capm.11 broken on the     the met3 pad of the vref_filtered via stack in   the column gap widened to 3.0 um, with the met3
+     first draw                                       the gap between the capacitor columns stood 0.9  bridges between the bottom plates sized from
+                                                      um from the MIM layer, where 1.34 um is needed   that gap
+F50  sampler held-sine bench: 70 dB at tt on the      the bench's ideal top-plate switch was scaled    the switch opens fully once precharge_n passes
+     schematic                                        over precharge_n's whole swing and kept a        half the supply
+                                                      fraction of a uS where precharge_n settled just
+                                                      short of VDD, which drained 0.4% of every held
+                                                      step
+F51  sampler held-sine bench: 87.3 dB at tt on the    about 17 uV rms of integration error on the held the sampler configuration runs at reltol 1e-5,
+     schematic at reltol 1e-4                         values (108.2 dB at reltol 1e-5)                 with its 5 ns step checked against a 1 ns step
+                                                                                                       and against reltol 1e-6 at ff_hot (held values
+                                                                                                       within 6 uV)
+F52  sampler layout: gate bars within 0.075 um of the bars sized from the pad's poly extent took in    each bar sized from the pad's poly beyond the
+     diffusion (poly.4)                               the gate stem                                    stem
 ==== ================================================ ================================================ ================================================
