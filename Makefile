@@ -48,7 +48,7 @@ build/layout/%.gds: layout/%.tcl cells/%.sp
 
 # Datasheet plots: the layout with KLayout's Python module, the curves with
 # matplotlib from the last sign-off run of signoff/numeral_sar.toml
-figures: doc/figures/dac_array.png $(VENV)/figures-installed
+figures: doc/figures/dac_array.png doc/figures/preamp.png doc/figures/sampler.png $(VENV)/figures-installed
 	$(PYTHON) scripts/plot_datasheet.py --run build/signoff/numeral_sar --label "$(FIGURES_RUN)"
 
 FIGURES_RUN ?= the last signoff run of signoff/numeral_sar.toml
@@ -57,8 +57,8 @@ $(VENV)/figures-installed: requirements-figures.txt $(VENV)/installed
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements-figures.txt
 	touch $@
 
-doc/figures/dac_array.png: build/layout/dac_array.gds scripts/plot_dac_array.py
-	$(PYTHON_EXE) scripts/plot_dac_array.py
+doc/figures/%.png: build/layout/%.gds scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py $*
 
 rtl: build/rtl/sar_controller.vvp build/rtl/sar_controller_netlist.v
 

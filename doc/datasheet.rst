@@ -204,7 +204,7 @@ The remaining rows are listed below. The noise figure is an estimate from .noise
 6 Typical curves
 ----------------
 
-The first three curves are drawn by scripts/plot_datasheet.py (`make figures`) from the sign-off folder of the CI run of the commit "make figures draws the datasheet curves", whose figures are the same as in the run of section 5; each plot names its generator and run. The array is drawn by scripts/plot_dac_array.py from the GDS that layout/dac_array.tcl writes.
+The first three curves are drawn by scripts/plot_datasheet.py (`make figures`) from the sign-off folder of the CI run of the commit "make figures draws the datasheet curves", whose figures are the same as in the run of section 5; each plot names its generator and run. The array, the preamplifier and the sampler are drawn by scripts/plot_layout.py from the GDS that their layout scripts write.
 
 .. figure:: figures/dnl_inl.png
 
