@@ -170,4 +170,12 @@ F51  sampler held-sine bench: 87.3 dB at tt on the    about 17 uV rms of integra
                                                                                                        within 6 uV)
 F52  sampler layout: gate bars within 0.075 um of the bars sized from the pad's poly extent took in    each bar sized from the pad's poly beyond the
      diffusion (poly.4)                               the gate stem                                    stem
+F53  bias extracted: 13% less current than the        the schematic's single w=8 xmn2 fell in another  xmn2 listed as four unit instances, and the
+     schematic at tt (preamplifier 29.3 uA against    model bin than the four drawn 2 um fingers       source resistor retuned to four segments of
+     33.8 uA)                                                                                          l=7.29 (2.0 uA branch at tt again)
+F54  bias LVS: the source resistor read as            Magic's full DRC style, run before gds write,    the GDS is written before the DRC check
+     res_generic_po                                   switched the CIF output style and dropped the
+                                                      high-po marker
+F55  bias layout: LU.3 on the first draw              the far end of the 17 um pull-up stack stood     the tap runs along the whole stack
+                                                      more than 15 um from its n-well tap
 ==== ================================================ ================================================ ================================================
