@@ -71,17 +71,4 @@ xreadybp ready_b  done    vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 xreadyn  ready    ready_b vss      vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives a buf_2 input and wire
 xreadyp  ready    ready_b vdd      vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ 2x: balanced edges
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-cwire_strobe strobe  vss 3f   $ wire estimate, tail and four reset gates
-cwire_fallp  fallp   vss 1f   $ wire estimate
-cwire_falln  falln   vss 1f   $ wire estimate
-cwire_drainp drainp  vss 0.5f $ wire estimate
-cwire_drainn drainn  vss 0.5f $ wire estimate
-cwire_set    set_b   vss 1f   $ wire estimate
-cwire_reset  reset_b vss 1f   $ wire estimate
-cwire_outp   outp    vss 1f   $ wire estimate, inside the cell
-cwire_outn   outn    vss 1f   $ wire estimate, inside the cell
-
 .ends latch
