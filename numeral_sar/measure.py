@@ -268,19 +268,23 @@ def sndr(codes, signal_bin, points=RECORD):
         raise MeasurementError(f"sndr needs a record of exactly {points} codes, got {codes.size}")
     if not np.issubdtype(codes.dtype, np.integer) or codes.min() < 0 or codes.max() >= CODES:
         raise MeasurementError("sndr needs integer codes from 0 to 1023")
+    signal, rest = tone_and_rest(codes, signal_bin, points)
+    if rest <= 0:
+        raise MeasurementError("the record has no noise at all, so it is not a quantized sine")
+    return float(10 * np.log10(signal / rest))
+
+
+def tone_and_rest(record, signal_bin, points):
+    """Power of the tone in signal_bin and of every other bin up to Nyquist."""
     if not 0 < signal_bin < points // 2 or np.gcd(signal_bin, points) != 1:
         raise MeasurementError(f"bin {signal_bin} is not coherent with {points} points")
-
-    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    spectrum = np.abs(np.fft.rfft(record - record.mean())) ** 2
     spectrum[1:-1] *= 2
     tone = int(np.argmax(spectrum[1:])) + 1
     if tone != signal_bin:
         raise MeasurementError(f"the record's tone is in bin {tone}, not in bin {signal_bin}")
     signal = spectrum[signal_bin]
-    rest = spectrum[1:].sum() - signal
-    if rest <= 0:
-        raise MeasurementError("the record has no noise at all, so it is not a quantized sine")
-    return float(10 * np.log10(signal / rest))
+    return signal, spectrum[1:].sum() - signal
 
 
 def sine_levels(signal_bin, low, high, dbfs=-0.5, points=RECORD):
@@ -333,14 +337,5 @@ def held_sndr(values, signal_bin, points=HELD_POINTS):
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size != points or not np.all(np.isfinite(values)):
         raise MeasurementError(f"held_sndr needs {points} finite values, got {values.size}")
-    if not 0 < signal_bin < points // 2 or np.gcd(signal_bin, points) != 1:
-        raise MeasurementError(f"bin {signal_bin} is not coherent with {points} points")
-
-    spectrum = np.abs(np.fft.rfft(values - values.mean())) ** 2
-    spectrum[1:-1] *= 2
-    tone = int(np.argmax(spectrum[1:])) + 1
-    if tone != signal_bin:
-        raise MeasurementError(f"the record's tone is in bin {tone}, not in bin {signal_bin}")
-    signal = spectrum[signal_bin]
-    rest = max(spectrum[1:].sum() - signal, signal * 1e-30)
-    return float(10 * np.log10(signal / rest))
+    signal, rest = tone_and_rest(values, signal_bin, points)
+    return float(10 * np.log10(signal / max(rest, signal * 1e-30)))
