@@ -178,4 +178,9 @@ F54  bias LVS: the source resistor read as            Magic's full DRC style, ru
                                                       high-po marker
 F55  bias layout: LU.3 on the first draw              the far end of the 17 um pull-up stack stood     the tap runs along the whole stack
                                                       more than 15 um from its n-well tap
+F56  converter bench at tt with a 10 ns largest step: a charge error of the simulator's step control   the largest step stays 5 ns, the one checked
+     C6's search ended 0.143 LSB from the charge      at one search end, not isolated further; it does against reltol 1e-5 at tt and ff_hot
+     balance of the plate weights and C6's stored     not shrink steadily with the step, so a step
+     word moved by a quarter LSB (5 ns and 20 ns:     cannot be judged from a neighbouring one
+     0.009 to 0.010 LSB, the same words)
 ==== ================================================ ================================================ ================================================

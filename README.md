@@ -22,26 +22,28 @@ Each conversion makes twelve decisions: C6 to C1, the redundant unit CR, the sub
 
 One block is one file. The converter's top level is cells/numeral_sar.sp, with the controller under d_cosim in Icarus.
 
-The capacitor array is drawn by layout/dac_array.tcl in Magic from the kit's cap_mim_m3_1 unit, 207 units and a ring of dummies on a 17 by 17 grid, with the placement written as a character map in the script. `make` writes build/layout/dac_array.gds, which is never committed, and `make figures` draws doc/figures/dac_array.png from it. Every other block is a schematic with estimated wire loads. Each block configuration under benches/blocks/ also holds the crossings of the supply and temperature ranges, which `make crossings` runs outside CI (doc/crossings.rst).
+Seven leaves are drawn in Magic, each by its own short script under layout/ from the kit's device generators, on a fixed grid with fixed tracks and no router: the capacitor array (207 cap_mim_m3_1 units and a ring of dummies on a 17 by 17 grid, the placement written as a character map), the sampler, the reference hold, the preamplifier, the latch, the bias and the top-plate switches. `make` writes build/layout/BLOCK.gds for each, which is never committed, and `make figures` draws doc/figures/dac_array.png, preamp.png and sampler.png from them. Each drawn leaf has its own configuration, signoff/BLOCK.toml: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match with cells/BLOCK.sp (which carries no wire estimates), a C-only extraction, and one row on that leaf alone at the four corners on the extracted view. The recovery timer and the plate drivers stay schematics with estimated wire loads. Each block configuration under benches/blocks/ also holds the crossings of the supply and temperature ranges, which `make crossings` runs outside CI (doc/crossings.rst).
 
-| block | file | bench |
-|---|---|---|
-| sampler | cells/sampler.sp | benches/blocks/sampler.sp |
-| reference hold | cells/reference_hold.sp | benches/blocks/preamp.sp, benches/comparator_noise.sp |
-| preamplifier | cells/preamp.sp | benches/blocks/preamp.sp, benches/comparator_noise.sp |
-| latch | cells/latch.sp | benches/blocks/latch.sp |
-| bias | cells/bias.sp | benches/startup.sp |
-| comparator | cells/comparator.sp | (level above reference hold, preamplifier, latch and bias) |
-| capacitor array | cells/dac_array.sp, written by scripts/gen_dac_array.py; layout/dac_array.tcl draws it | benches/dac_array.py, benches/converter.py |
-| top-plate switches | cells/top_switches.sp | benches/converter.py |
-| recovery timer | cells/recovery_timer.sp | benches/converter.py |
-| plate drivers | cells/plate_drivers.sp | benches/converter.py |
-| controller | rtl/sar_controller.sv, rtl/sar_correction.sv | tests/test_controller.py, benches/logic.py, benches/flow.py |
-| real-number model | model/numeral_sar_model.sv, around the controller RTL | benches/model.py, benches/logic_bench.sv, benches/converter.py |
+The blocks are listed below with their files, layouts and benches.
+
+| block | file | layout and own sign-off | benches |
+|---|---|---|---|
+| sampler | cells/sampler.sp | layout/sampler.tcl, signoff/sampler.toml | benches/sampler_held_sine.sp, benches/blocks/sampler.sp |
+| reference hold | cells/reference_hold.sp | layout/reference_hold.tcl, signoff/reference_hold.toml | benches/reference_hold_residue.sp, benches/blocks/preamp.sp |
+| preamplifier | cells/preamp.sp | layout/preamp.tcl, signoff/preamp.toml | benches/blocks/preamp.sp, benches/comparator_noise.sp |
+| latch | cells/latch.sp | layout/latch.tcl, signoff/latch.toml | benches/blocks/latch.sp |
+| bias | cells/bias.sp | layout/bias.tcl, signoff/bias.toml | benches/startup.sp |
+| comparator | cells/comparator.sp | (level above reference hold, preamplifier, latch and bias, never listed as a cell) | benches/converter.py, benches/model.py |
+| capacitor array | cells/dac_array.sp, written by scripts/gen_dac_array.py | layout/dac_array.tcl, signoff/dac_array.toml | benches/dac_array.py, benches/converter.py |
+| top-plate switches | cells/top_switches.sp | layout/top_switches.tcl, signoff/top_switches.toml | benches/top_switches_restore.sp, benches/converter.py |
+| recovery timer | cells/recovery_timer.sp | schematic | benches/converter.py |
+| plate drivers | cells/plate_drivers.sp | schematic | benches/converter.py |
+| controller | rtl/sar_controller.sv, rtl/sar_correction.sv | routed by benches/flow.py | tests/test_controller.py, benches/logic.py, benches/flow.py |
+| real-number model | model/numeral_sar_model.sv, around the controller RTL | | benches/model.py, benches/logic_bench.sv, benches/converter.py |
 
 ## 3 Results
 
-The datasheet, doc/datasheet.rst, describes the converter and lists every row with its figure, corner, view and run, and its plots. The analog blocks are schematics with estimated wire loads, and the capacitor array is the extracted layout, simulated by `signoff` with the kit's combined models. The model takes its parameters from block runs of the same netlists at each corner and sample. The skewed test array of calibration_range is a schematic with its own estimates. A row not met stands in signoff/pending with its reason.
+The datasheet, doc/datasheet.rst, describes the converter and lists every row with its figure, corner, view and run, and its plots. Every converter, model, noise and start-up figure simulates the seven drawn leaves as extracted by `signoff` (C only) and the recovery timer and plate drivers as schematics with estimated wire loads, with the kit's combined models. The model takes its parameters from block runs of the same netlists at each corner and sample. The skewed test array of calibration_range is a schematic with its own estimates. A row not met stands in signoff/pending with its reason.
 
 The rows of the specification are listed below.
 
@@ -81,7 +83,7 @@ All figures are from one CI run of this tree on a clean clone, in which all thre
 
 At ff_hot the converter bench stores the same words at reltol 1e-4 (CI) and 1e-5 (`make balance`), and TOP at the end of C6's two searches lies within 0.021 LSB of the charge balance of the plate weights in both runs. The word error left, 0.22 LSB at most, is therefore the search's own quantization at P = 1.
 
-CI is planned by processor time, because a later machine may have two cores and 120 minutes. .ci/run prints its wall and processor time (user and system, of every process it waited for) as its last line. The converter bench's largest time step is 5 ns. With `tran 0.5n` ngspice capped every step at 0.5 ns, since it takes the smaller of TSTEP and a fiftieth of the span as its largest step. One converter run at tt, run alone through `signoff sim` with its plate weight run, took 1,124 s of processor time with the 0.5 ns step and 570 s with 5 ns. At tt the 5 ns run gave the same eight codes, the same seven stored words and the same C6 balance (+0.217 LSB) as the 0.5 ns run and as `make balance BALANCE_CORNER=tt` (reltol 1e-5, 1,085 s). At ff_hot the 5 ns run and `make balance` (reltol 1e-5) gave the same codes and stored words, and C6's balance differed by 0.002 LSB (-0.292 against -0.294 LSB, against -0.270 LSB from the plate weights). A longer step was not tried.
+CI is planned by processor time, because a later machine may have two cores and 120 minutes. .ci/run prints its wall and processor time (user and system, of every process it waited for) as its last line. The converter bench's largest time step is 5 ns. With `tran 0.5n` ngspice capped every step at 0.5 ns, since it takes the smaller of TSTEP and a fiftieth of the span as its largest step. One converter run at tt, run alone through `signoff sim` with its plate weight run, took 1,124 s of processor time with the 0.5 ns step and 570 s with 5 ns. At tt the 5 ns run gave the same eight codes, the same seven stored words and the same C6 balance (+0.217 LSB) as the 0.5 ns run and as `make balance BALANCE_CORNER=tt` (reltol 1e-5, 1,085 s). At ff_hot the 5 ns run and `make balance` (reltol 1e-5) gave the same codes and stored words, and C6's balance differed by 0.002 LSB (-0.292 against -0.294 LSB, against -0.270 LSB from the plate weights). Longer steps were tried once at tt on the tree with every leaf but the latch drawn: 10 ns left C6's search balance 0.143 LSB from the plate weights and changed its stored word, and 20 ns matched 5 ns but saved only 6% of the time (867 s against 925 s of processor time), so 5 ns stays.
 
 ## 4 Commands
 
