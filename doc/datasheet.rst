@@ -12,7 +12,7 @@ numeral-sar is a 10-bit, 500 kS/s single-ended successive-approximation converte
 
 After reset the converter measures the error of each main DAC capacitor against the capacitors below it, using the same comparator and a single reference. Every later conversion is corrected in one final adder by the correction words of its set bits, so no trimming is needed and the capacitors can be small. Calibration can be requested again at any time.
 
-The analog blocks are hand-written SPICE with the kit's devices, the capacitor array is drawn in Magic from the kit's MIM unit, and the controller is synthesisable SystemVerilog in sky130_fd_sc_hd.
+The analog blocks are hand-written SPICE with the kit's devices. The capacitor array, the sampler, the comparator's reference hold, preamplifier, latch and bias, and the top-plate switches are drawn in Magic from the kit's device generators, and the converter is simulated with them extracted. The controller is synthesisable SystemVerilog in sky130_fd_sc_hd.
 
 2 Block diagram
 ---------------
@@ -24,7 +24,7 @@ The converter is shown below. TOP is the DAC's top plate, which the comparator a
   vin ──[sampler]── CIN ─┐                                   ┌── precharge PMOS ── vref
                          │                                   │
   main C6..C1, CR ───────┴───────────── TOP ─────────────────┴── preamp ── latch ── cmp, ready
-  bridge CB ── SUBTOP ── sub S4..S1           vref ── RC, held ──┘   │
+  bridge CB ── SUBTOP ── sub S4..S1    vref ── reference hold ──┘   │
   coupling CC ── CALTOP ── cal K6..K1                              bias
   plate drivers (inverters from vref) on every bottom plate but CIN
 
@@ -113,7 +113,7 @@ A calibration request during a conversion is held until that conversion ends and
 5 Electrical characteristics
 ----------------------------
 
-Every figure below comes from one CI run of .ci/run on a clean clone of this tree, in which `signoff run` ended SIGNOFF PASS on signoff/numeral_sar.toml, signoff/calibration_range.toml and signoff/dac_array.toml. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), with VREF at 1.2 V. Mismatch samples use fixed seeds. A figure's view is the whole converter on transistors (the extracted array with schematic blocks and the controller's RTL under d_cosim), the real-number model, a block schematic, or the logic.
+Every figure below comes from one CI run of .ci/run on a clean clone of this tree, in which `signoff run` ended SIGNOFF PASS on signoff/numeral_sar.toml, signoff/calibration_range.toml and signoff/dac_array.toml. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), with VREF at 1.2 V. Mismatch samples use fixed seeds. A figure's view is the whole converter on transistors (the seven drawn leaves extracted, the recovery timer and plate drivers as schematics with wire estimates, and the controller's RTL under d_cosim), the real-number model, an extracted leaf, or the logic.
 
 5.1 Converter on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

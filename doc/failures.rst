@@ -183,4 +183,8 @@ F56  converter bench at tt with a 10 ns largest step: a charge error of the simu
      balance of the plate weights and C6's stored     not shrink steadily with the step, so a step
      word moved by a quarter LSB (5 ns and 20 ns:     cannot be judged from a neighbouring one
      0.009 to 0.010 LSB, the same words)
+F57  latch extracted: resolution of 1 mV 5.18 ns at   192 fF of drawn wiring against about 9 fF of     not mended: the row holds at 9.08 ns against 20
+     tt and 9.08 ns at ss_cold against 1.72 and 2.81  estimates, mostly the long metal2 tracks that    ns and the power row at 3.70 uW against 5 uW at
+     ns on the schematic with wire estimates, and     keep the mirrored halves equal                   the worst crossing; a tighter layout stays open
+     2.85 uW against 1.18 uW at tt
 ==== ================================================ ================================================ ================================================
