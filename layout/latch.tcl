@@ -44,7 +44,6 @@ set diff_offset {n 0.155 p 0.18}
 set pad_rise    {n 0.39  p 0.435}
 set poly_above  0.05
 set poly_below  0.13
-set well_below  0.31
 set well_above  0.065
 
 # ------------------------------------------------------------------------------
@@ -154,7 +153,8 @@ set spines {
 # couples met3 to met3 up to 8 um away, falling only as 1/distance, and a
 # bridge is the one shape without a mirror image. Every twist therefore sits
 # two rail tracks inside a met3 ring on its rail, which the bridge alone
-# faces.
+# faces. In channel 3 the logic row's vdd stubs land on the rail above the
+# ring, so none of them passes the fall nodes' twist.
 set track_order {
     0 {vss= vss= inn~inp! vss= vss= vss= drainp~drainn! vss= vss= tail}
     1 {vss= vss= drainn~drainp!< vss= vss= vss= inp~inn!< vss= vss= fallp/falln strobe}
@@ -227,16 +227,6 @@ proc row_index {name} {
     return [expr {[lsearch -exact [dict keys $::rows] $name]}]
 }
 
-proc mirror_net {net} {
-    foreach {a b} {p n inp inn set_b reset_b pullupp pullupn stackp stackn} {
-        if {$net eq $a} { return $b }
-        if {$net eq $b} { return $a }
-    }
-    if {[regexp {^(.*)p$} $net -> stem] && $stem in {drain fall win out}} { return ${stem}n }
-    if {[regexp {^(.*)n$} $net -> stem] && $stem in {drain fall win out}} { return ${stem}p }
-    return $net
-}
-
 # ------------------------------------------------------------------------------
 # Site list: one entry a finger
 # ------------------------------------------------------------------------------
@@ -272,7 +262,7 @@ foreach {row slots kind width length rail} $dummies {
 # ------------------------------------------------------------------------------
 # Stubs: terminal points that each channel must reach
 # ------------------------------------------------------------------------------
-# stub: net x side (above or below the channel) row
+# stub: net, x, side of the channel it comes from, site entry
 set stubs [dict create]
 foreach entry $sites {
     lassign $entry name row x kind width length gate left right dummy
@@ -301,7 +291,8 @@ set power_x [dict create vss $vss_x vdd $vdd_x]
 # Track segments in each channel
 # ------------------------------------------------------------------------------
 # A power net splits at the centre line into a left and a right segment, each
-# reaching its own edge spine. Every other net is one segment.
+# reaching its own edge spine, unless a rail track takes its stubs. A twisted
+# net splits at the centre line too. Every other net is one segment.
 set channels [expr {[llength [dict keys $rows]] + 1}]
 set segments [dict create]
 set segment_points [dict create]
@@ -556,7 +547,6 @@ for {set channel 0} {$channel < $channels} {incr channel} {
     }
 }
 
-# met3 spines and bridges keep 0.3 um apart
 # A right-handed bridge crosses on the upper track and drops on the right,
 # a left-handed one drops on the left and crosses on the lower track.
 proc bridge_shapes {channel first hand} {
@@ -619,6 +609,7 @@ foreach edge {vss vdd} {
     }
 }
 
+# met3 spines, bridges and rings keep 0.3 um apart
 set metal3 {}
 foreach span $spine_spans {
     lassign $span net x low high
@@ -770,7 +761,8 @@ foreach {net x first last edge} $spines {
     }
 }
 
-# Twisted pairs: the first net jogs on met2, the second bridges on met3
+# Twisted pairs: the first net jogs on met2, the second bridges on met3, and
+# the ring is tied to its rails at both bars
 dict for {channel pairs} $twisted {
     foreach pair $pairs {
         lassign $pair first second hand
@@ -795,6 +787,7 @@ dict for {channel pairs} $twisted {
     }
 }
 
+# Rail tracks onto the edge spines
 for {set channel 0} {$channel < $channels} {incr channel} {
     dict for {key span} [dict get $segments $channel] {
         lassign [split $key :] net part
@@ -810,8 +803,8 @@ for {set channel 0} {$channel < $channels} {incr channel} {
 # ------------------------------------------------------------------------------
 # Tap bands and the n-well
 # ------------------------------------------------------------------------------
-# Each band runs under the whole channel and meets its rail's spines at both
-# ends through a stack of contacts.
+# Each band runs the full width of its channel and meets its rail's spines at
+# both ends through a stack of contacts.
 for {set channel 0} {$channel < $channels} {incr channel} {
     set y [tap_y $channel]
     if {[lindex $channel_taps $channel] eq "p"} {
