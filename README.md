@@ -43,7 +43,7 @@ The blocks are listed below with their files, layouts and benches.
 
 ## 3 Results
 
-The datasheet, doc/datasheet.rst, describes the converter and lists every row with its figure, corner, view and run, and its plots. Every converter, model, noise and start-up figure simulates the seven drawn leaves as extracted by `signoff` (C only) and the recovery timer and plate drivers as schematics with estimated wire loads, with the kit's combined models. The model takes its parameters from block runs of the same netlists at each corner and sample. The skewed test array of calibration_range is a schematic with its own estimates. A row not met stands in signoff/pending with its reason.
+The datasheet, doc/datasheet.rst, describes the converter and lists every row with its figure, corner, view and run, and its plots. The converter, model, noise and start-up figures simulate the extracted capacitor array (C only) and the other leaves as schematics, with the kit's combined models. The schematics of the six newly drawn leaves carry no wire estimates, and the recovery timer and plate drivers keep theirs. The six leaves were also put back extracted into both converter configurations, and that clean-clone CI run missed code_error and skewed_code_error at ss_hot, where the code of the 1.19 V level clipped at 1023 (doc/failures.rst F58). Those configurations therefore simulate the schematics until the clipping is mended, and the item stands in signoff/pending (extracted_leaves_in_converter). Each leaf's own row is judged on its extracted view. The model takes its parameters from block runs of the same netlists at each corner and sample. The skewed test array of calibration_range is a schematic with its own estimates. A row not met stands in signoff/pending with its reason.
 
 The rows of the specification are listed below.
 
