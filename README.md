@@ -49,18 +49,18 @@ The rows of the specification are listed below.
 
 | row | limit | figure | run and view |
 |---|---|---|---|
-| conversion_typical | at most 2 LSB | 0.53 LSB | converter bench at tt, extracted array |
-| code_error | at most 2 LSB | 0.34 (ss_cold) to 0.55 LSB (ff_hot) | converter bench at each corner, extracted array |
-| code_error_mismatch | at most 2 LSB | 0.26 to 0.40 LSB | converter bench at tt, 3 fixed-seed samples, extracted array |
-| word_error | at most 0.5 LSB | 0.14 (ss_cold) to 0.22 LSB (ff_hot) | converter bench at each corner, extracted array |
-| comparator_noise | at most 0.35 mV rms | 0.082 mV rms | .noise estimate of the preamplifier at ss_hot, schematic |
-| power | at most 220 uW | 101 uW | converter bench at tt: 73.2 uW supply and VREF, 28.1 uW controller from OpenSTA |
-| bias_startup | at most 10 us | 1.02 to 1.08 us over the four corners | start-up deck with the preamplifier as load, schematic |
-| dnl | within 0.5 LSB | 0.23 to 0.34 LSB | model bench at each corner, 3 samples each, extracted array's weights |
-| inl | within 1 LSB | 0.23 to 0.37 LSB | model bench at each corner, 3 samples each |
-| sndr | at least 57 dB | 58.7 (ff_hot) to 59.7 dB | model bench at each corner |
-| sndr_nyquist (stretch) | at least 59 dB | 58.7 (ff_hot, missed) to 59.6 dB | model bench at each corner |
-| model_agreement | at most 0.5 LSB | 0.00 LSB | converter bench at tt, noiseless model with its offset fitted (+0.02 LSB) |
+| conversion_typical | at most 2 LSB | 0.53 LSB | converter bench at tt, extracted array, other leaves as schematics |
+| code_error | at most 2 LSB | 0.26 (ss_hot) to 0.55 LSB (ff_hot) | converter bench at each corner, extracted array, other leaves as schematics |
+| code_error_mismatch | at most 2 LSB | 0.26 to 0.55 LSB | converter bench at tt, 3 fixed-seed samples, extracted array, other leaves as schematics |
+| word_error | at most 0.5 LSB | 0.14 (ss_cold) to 0.22 LSB (ff_hot) | converter bench at each corner, extracted array, other leaves as schematics |
+| comparator_noise | at most 0.35 mV rms | 0.089 mV rms | .noise estimate of the preamplifier at ss_hot, schematic without wire estimates (0.083 mV extracted, datasheet section 5.5) |
+| power | at most 220 uW | 102 uW | converter bench at tt: 73.0 uW supply and VREF, 29.1 uW controller from OpenSTA |
+| bias_startup | at most 10 us | 1.01 to 1.10 us over the four corners | start-up deck with the preamplifier as load, schematics |
+| dnl | within 0.5 LSB | 0.25 to 0.41 LSB | model bench at each corner, 3 samples each, extracted array's weights |
+| inl | within 1 LSB | 0.26 to 0.54 LSB | model bench at each corner, 3 samples each |
+| sndr | at least 57 dB | 58.5 (ff_hot) to 59.5 dB | model bench at each corner |
+| sndr_nyquist (stretch) | at least 59 dB | 58.5 (ff_hot, missed) to 59.4 dB | model bench at each corner |
+| model_agreement | at most 0.5 LSB | 0.0015 LSB | converter bench at tt, noiseless model with its offset fitted (+0.02 LSB) |
 | logic_bench | 0 failures | 0 in 234715 checks | logic bench in Icarus, nominal and skewed arrays |
 | logic_reset | 0 unknown bits | 0 | Icarus reset test of the controller RTL |
 | flow_setup | at least 0 ns | 2.10 ns | routed controller, slow corner, 5% derate |
@@ -71,19 +71,24 @@ The project's own rows are listed below.
 
 | row | limit | figure | run and view |
 |---|---|---|---|
-| skewed_code_error | at most 2 LSB | 0.26 to 0.66 LSB over the four corners | converter bench on tests/cases/dac_array_skewed.sp |
-| skewed_word_error | at most 0.5 LSB | 0.15 to 0.20 LSB over the four corners | converter bench on the skewed array |
-| bias_loop_gain | at most 0.8 | 0.45 to 0.50 over the four corners | start-up deck, 0.2 uA step into nbias, schematic |
-| bias_step_overshoot | at most 5% | 0% | start-up deck, schematic |
+| skewed_code_error | at most 2 LSB | 0.26 to 0.61 LSB (ss_hot) over the four corners | converter bench on tests/cases/dac_array_skewed.sp |
+| skewed_word_error | at most 0.5 LSB | 0.15 to 0.25 LSB over the four corners | converter bench on the skewed array |
+| bias_loop_gain | at most 0.8 | 0.49 to 0.52 over the four corners | start-up deck, 0.2 uA step into nbias, schematics |
+| bias_step_overshoot | at most 5% | 0% | start-up deck, schematics |
 | main_residue (dac_array) | at most 6 LSB | 0.26 to 0.34 LSB | drawn-array bench at each corner, extracted array |
 | redundant_word (dac_array) | -6 to -0.3 LSB | -0.87 to -0.84 LSB | drawn-array bench at each corner, extracted array |
 | bit_weight (dac_array) | at most 0.05 LSB | 0.010 to 0.020 LSB | drawn-array bench at each corner, extracted array |
+| held_sndr (sampler) | at least 74 dB | 103.2 (ff_hot) to 106.8 dB | held-sine bench at each corner, extracted sampler |
+| held_residue (reference_hold) | at most 0.05 LSB | 0.011 to 0.029 LSB | residue bench at each corner, extracted reference hold |
+| fine_settling (preamp) | at most 83 ns | 50.2 to 75.1 ns (ss_hot) | preamplifier bench at each corner, extracted preamplifier |
+| resolution (latch) | at most 20 ns | 3.9 to 9.1 ns (ss_cold) | latch bench at each corner, extracted latch |
+| bias_startup (bias) | at most 10 us | 0.95 to 1.11 us | start-up deck at each corner, extracted bias |
+| restore_time (top_switches) | at most 25 ns | 4.3 to 12.9 ns (ss_cold) | restore bench at each corner, extracted switches |
 
-All figures are from one CI run of this tree on a clean clone, in which all three configurations ended SIGNOFF PASS and the four planted faults (tests/faults/) were caught: the bias start-up gate by bias_startup, CB drawn 10% small by the model's SNDR, measurement B left unswapped by the logic bench, and a shared met2 track by LVS. The drawn array passes DRC in the kit's KLayout deck and in Magic, and LVS against cells/dac_array.sp. The block benches were also run at the crossings of the supply and temperature ranges, outside CI (doc/crossings.rst). Two block figures outside the rows stay listed in signoff/pending after their recorded attempts: the sampler's terminal voltage at ff_hot and the preamplifier's noise at one crossing. The stretch row sndr_nyquist, missed at ff_hot, gates nothing and is listed there too.
+All figures are from one CI run of this tree (2a1bcd3, whose later commits change only documents and signoff/pending) on a clean clone in a folder with capitals, with an empty HOME and Debian's python3 first on PATH, in which all nine configurations ended SIGNOFF PASS and the five planted faults (tests/faults/) were caught: the bias start-up gate by bias_startup, CB drawn 10% small by the model's SNDR, measurement B left unswapped by the logic bench, a shared met2 track in the array by LVS, and the sampler's deep n-well left out by LVS; pytest 114 passed. An earlier clean-clone run (16990c2) with the six newly drawn leaves extracted in both converter configurations missed code_error and skewed_code_error at ss_hot, where the code of the 1.19 V level clipped at 1023 (datasheet section 5.5, doc/failures.rst F58), so those configurations simulate the leaves' schematics and the item stands in signoff/pending. The block benches were also run at the crossings of the supply and temperature ranges on the drawn leaves, outside CI (doc/crossings.rst). The figures outside the rows that stay open are listed in signoff/pending with their reasons.
 
-At ff_hot the converter bench stores the same words at reltol 1e-4 (CI) and 1e-5 (`make balance`), and TOP at the end of C6's two searches lies within 0.021 LSB of the charge balance of the plate weights in both runs. The word error left, 0.22 LSB at most, is therefore the search's own quantization at P = 1.
 
-CI is planned by processor time, because a later machine may have two cores and 120 minutes. .ci/run prints its wall and processor time (user and system, of every process it waited for) as its last line. The converter bench's largest time step is 5 ns. With `tran 0.5n` ngspice capped every step at 0.5 ns, since it takes the smaller of TSTEP and a fiftieth of the span as its largest step. One converter run at tt, run alone through `signoff sim` with its plate weight run, took 1,124 s of processor time with the 0.5 ns step and 570 s with 5 ns. At tt the 5 ns run gave the same eight codes, the same seven stored words and the same C6 balance (+0.217 LSB) as the 0.5 ns run and as `make balance BALANCE_CORNER=tt` (reltol 1e-5, 1,085 s). At ff_hot the 5 ns run and `make balance` (reltol 1e-5) gave the same codes and stored words, and C6's balance differed by 0.002 LSB (-0.292 against -0.294 LSB, against -0.270 LSB from the plate weights). Longer steps were tried once at tt on the tree with every leaf but the latch drawn: 10 ns left C6's search balance 0.143 LSB from the plate weights and changed its stored word, and 20 ns matched 5 ns but saved only 6% of the time (867 s against 925 s of processor time), so 5 ns stays.
+CI is planned by processor time, because a later machine may have two cores and 120 minutes. .ci/run prints its wall and processor time (user and system, of every process it waited for) as its last line. The converter bench's largest time step is 5 ns. With `tran 0.5n` ngspice capped every step at 0.5 ns, since it takes the smaller of TSTEP and a fiftieth of the span as its largest step. One converter run at tt, run alone through `signoff sim` with its plate weight run, took 1,124 s of processor time with the 0.5 ns step and 570 s with 5 ns. At tt the 5 ns run gave the same eight codes, the same seven stored words and the same C6 balance (+0.217 LSB) as the 0.5 ns run and as `make balance BALANCE_CORNER=tt` (reltol 1e-5, 1,085 s). At ff_hot the 5 ns run and `make balance` (reltol 1e-5) gave the same codes and stored words, and C6's balance differed by 0.002 LSB (-0.292 against -0.294 LSB, against -0.270 LSB from the plate weights). On the tree as it stands, the CI run's 5 ns converter runs and `make balance` at reltol 1e-5 gave the same eight codes and seven stored words at tt and at ff_hot, with C6's balance at +0.216 and +0.203 LSB in both (the 1e-5 runs took 1,399 and 1,366 s of processor time beside CI). Longer steps were tried once at tt on the tree with every leaf but the latch drawn: 10 ns left C6's search balance 0.143 LSB from the plate weights and changed its stored word, and 20 ns matched 5 ns but saved only 6% of the time (867 s against 925 s of processor time), so 5 ns stays. The whole of .ci/run on the clean clone of 2a1bcd3 took 3,028 s of wall time and 16,330 s (272 minutes) of processor time on 8 logical cores, with two `make balance` runs beside it; the run of 16990c2, with the leaves extracted in the converter configurations, took 3,428 s and 19,819 s. Halved, 272 minutes is 136, so CI still misses the aim of 100 minutes for a two-core machine. Each of the eleven converter runs spent about 920 s of processor time there (about 600 s alone), against about 1,400 s in the reviewed run with the 0.5 ns step. No other saving was taken: the rest would drop corners, samples or simulated cycles.
 
 ## 4 Commands
 
