@@ -113,7 +113,7 @@ A calibration request during a conversion is held until that conversion ends and
 5 Electrical characteristics
 ----------------------------
 
-Every figure below comes from one CI run of .ci/run on a clean clone of this tree, in which `signoff run` ended SIGNOFF PASS on signoff/numeral_sar.toml, signoff/calibration_range.toml and signoff/dac_array.toml. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), with VREF at 1.2 V. Mismatch samples use fixed seeds. A figure's view is the whole converter on transistors (the extracted array, the other leaves as schematics, and the controller's RTL under d_cosim), the real-number model, an extracted leaf, or the logic.
+Every figure below, unless a table names another run, comes from one CI run of .ci/run on a clean clone of 2a1bcd3, in which `signoff run` ended SIGNOFF PASS on all nine configurations in signoff/. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), with VREF at 1.2 V. Mismatch samples use fixed seeds. A figure's view is the whole converter on transistors (the extracted array, the other leaves as schematics, and the controller's RTL under d_cosim), the real-number model, an extracted leaf, or the logic.
 
 5.1 Converter on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -127,23 +127,23 @@ The whole converter was simulated in ngspice, calibrating at P = 1 and then conv
    ==================== ================ ============================ ============== ====================== ======================
    conversion_typical   at most 2 LSB    0.53 LSB                     tt             transistors,           converter bench
                                                                                      extracted array
-   code_error           at most 2 LSB    0.34 (ss_cold) to            every corner   transistors,           converter bench
+   code_error           at most 2 LSB    0.26 (ss_hot) to             every corner   transistors,           converter bench
                                          0.55 LSB (ff_hot)                           extracted array
-   code_error_mismatch  at most 2 LSB    0.26 to 0.40 LSB             tt, 3 samples  transistors,           converter bench
+   code_error_mismatch  at most 2 LSB    0.26 to 0.55 LSB             tt, 3 samples  transistors,           converter bench
                                                                                      extracted array
    word_error           at most 0.5 LSB  0.14 (ss_cold) to            every corner   transistors,           converter bench
                                          0.22 LSB (ff_hot)                           extracted array
-   power                at most 220 uW   101 uW (73 analog and        tt             transistors; gate      converter bench
-                                         VREF, 28 controller)                        netlist in OpenSTA
+   power                at most 220 uW   102 uW (73 analog and        tt             transistors; gate      converter bench
+                                         VREF, 29 controller)                        netlist in OpenSTA
    model_agreement      at most 0.5 LSB  0.00 LSB                     tt             model and              converter bench
                                                                                      transistors
-   skewed_code_error    at most 2 LSB    0.26 to 0.66 LSB (tt)        every corner   transistors,           calibration_range
+   skewed_code_error    at most 2 LSB    0.26 to 0.61 LSB (ss_hot)    every corner   transistors,           calibration_range
                                                                                      skewed schematic array
-   skewed_word_error    at most 0.5 LSB  0.15 to 0.20 LSB (tt)        every corner   transistors,           calibration_range
+   skewed_word_error    at most 0.5 LSB  0.15 to 0.25 LSB (ss_cold)   every corner   transistors,           calibration_range
                                                                                      skewed schematic array
    ==================== ================ ============================ ============== ====================== ======================
 
-For the agreement row the noiseless model runs on the converter run's own plate weights and levels, with its single input offset fitted to the run's raw decisions. At tt the fitted offset was +10.8 uV (+0.02 LSB) at TOP, the model's raw decisions equalled the transistors' at all eight levels, and none of the seven stored words differed. The controller's power fell from 103 uW to 28 uW when its calibration and output registers were put behind clock gates.
+For the agreement row the noiseless model runs on the converter run's own plate weights and levels, with its single input offset fitted to the run's raw decisions. At tt the fitted offset was +10.8 uV (+0.02 LSB) at TOP, the code error differed by 0.0015 LSB, the model's raw decisions equalled the transistors' at all eight levels, and none of the seven stored words differed. The controller's power fell from 103 uW to 28 uW when its calibration and output registers were put behind clock gates.
 
 5.2 Model
 ~~~~~~~~~
@@ -155,16 +155,16 @@ The model bench takes the plate weights and C_TOP from a run of the extracted ar
    ==================== ================ ============================ ============== ====================== ======================
    row                  limit            figure                       corner         view                   run
    ==================== ================ ============================ ============== ====================== ======================
-   dnl                  within 0.5 LSB   0.23 to 0.34 LSB             every corner,  model                  model bench
-                                         (ss_cold, sample 2)          3 samples
-   inl                  within 1 LSB     0.23 to 0.37 LSB             every corner,  model                  model bench
-                                         (ss_cold, sample 1)          3 samples
-   sndr                 at least 57 dB   58.7 (ff_hot) to 59.7 dB     every corner   model                  model bench
-   sndr_nyquist         at least 59 dB   58.7 (ff_hot) to 59.6 dB     every corner   model                  model bench
+   dnl                  within 0.5 LSB   0.25 to 0.41 LSB             every corner,  model                  model bench
+                                         (tt, sample 1)               3 samples
+   inl                  within 1 LSB     0.26 to 0.54 LSB             every corner,  model                  model bench
+                                         (ff_hot, sample 1)           3 samples
+   sndr                 at least 57 dB   58.5 (ff_hot) to 59.5 dB     every corner   model                  model bench
+   sndr_nyquist         at least 59 dB   58.5 (ff_hot) to 59.4 dB     every corner   model                  model bench
                         (stretch)
    ==================== ================ ============================ ============== ====================== ======================
 
-The stretch row sndr_nyquist was missed at ff_hot (58.7 dB against 59 dB), where the comparator's noise is largest. It gates nothing, and stands in signoff/pending as a figure not met. The parameters that the model took at each corner are listed below.
+The stretch row sndr_nyquist was missed at ff_hot (58.5 dB against 59 dB), where the comparator's noise is largest. It gates nothing, and stands in signoff/pending as a figure not met. The parameters that the model took at each corner are listed below.
 
 .. table:: Model parameters from the block runs, no mismatch
 
@@ -172,10 +172,10 @@ The stretch row sndr_nyquist was missed at ff_hot (58.7 dB against 59 dB), where
    corner   C_TOP (fF) kT/C (uV)  offset V_os (uV) preamplifier noise per decision (uV)
                                                    (uV, .noise)       with offset storage
    ======== ========== ========== ================ ================== ====================
-   tt       2944       37.5       +19.1            73.4               104
-   ss_hot   3408       40.2       -19.1            81.8               116
-   ss_cold  3413       30.7       +8.2             61.5               87
-   ff_hot   2529       46.6       +51.9            91.5               129
+   tt       2940       37.5       +19.1            79.9               113
+   ss_hot   3405       40.2       -19.1            89.0               126
+   ss_cold  3407       30.7       +8.2             68.7               97
+   ff_hot   2528       46.6       +41.0            97.1               137
    ======== ========== ========== ================ ================== ====================
 
 The logic bench also converts with the model over mismatch draws of the array's units at the kit's two MIM mismatch figures, 0.15% (the combined models that signoff loads) and 0.9% (the kit's other model), estimating at P = 16 and finding DNL from a ramp of 16 steps a LSB. In CI, 10 of 10 draws at each figure held DNL within 0.5 LSB (worst 0.49 and 0.43 LSB). `make yield` ran 300 draws at each figure once on this design: 300 of 300 held at 0.15% (worst 0.49 LSB) and 298 of 300 at 0.9% (the two misses read 0.55 and 0.56 LSB). The draws scale the plate weights to first order in each unit's error.
@@ -190,9 +190,9 @@ The remaining rows are listed below. The noise figure is an estimate from .noise
    ==================== ================ ============================ ============== ====================== ======================
    row                  limit            figure                       corner         view                   run
    ==================== ================ ============================ ============== ====================== ======================
-   comparator_noise     at most 0.35 mV  0.082 mV rms                 ss_hot         schematic, .noise      comparator_noise deck
+   comparator_noise     at most 0.35 mV  0.089 mV rms                 ss_hot         schematic, .noise      comparator_noise deck
                                                                                      estimate
-   bias_startup         at most 10 us    1.02 to 1.08 us              every corner   schematic              startup deck
+   bias_startup         at most 10 us    1.01 to 1.10 us              every corner   schematic              startup deck
    logic_bench          0 failures       0 in 234715 checks           none           RTL and model          logic bench
    logic_reset          0 unknown bits   0 in 50 checks               none           RTL                    reset test
    flow_setup           at least 0 ns    2.10 ns                      slow, 5%        routed controller      flow script
@@ -295,4 +295,4 @@ The model has no sampler, so its SNDR carries neither the sampler's bandwidth no
 8 Open items
 ------------
 
-Two block figures outside the specification's rows are not met and stay listed in signoff/pending after their recorded attempts (doc/failures.rst F16 to F20 and F25). At ff_hot the sampler puts 2.021 V across one device for a fraction of a nanosecond (1.988 V held for 0.3 ns) against the supply's 1.98 V, because the kit buffers that drive its track and clamp inputs overshoot VDD by 17 mV themselves. At the crossing ff_hot_low (ff, 1.62 V, 125 C) the preamplifier's .noise estimate is 0.096 mV at TOP against its own 0.09 mV budget, while the specification's noise row is met with 0.082 mV at ss_hot.
+Every open item stands in signoff/pending with its reason. The six newly drawn leaves are not yet simulated extracted in the converter's rows, because with them extracted the code of the 1.19 V level clipped at ss_hot (section 5.5). With the leaves drawn, the preamplifier's output common mode falls to 0.863 V against 0.9 V at the crossing ff_hot_low, its stored offset reaches 1.17 mV in one of ten samples against its 1 mV budget, and the latch draws 5.12 uW against its 5 uW budget at ff_hot. One converter run takes about 1,000 s of processor time with the leaves extracted, against the plan's 10 minutes. The sampler still puts 2.044 V across one device at ff_hot (extracted), because the kit buffers that drive its track and clamp inputs overshoot VDD by 17 mV themselves, and the preamplifier's .noise estimate is 0.094 mV against its own 0.09 mV budget at the crossing ff_hot_low, while the specification's noise row is met. The stretch row sndr_nyquist is missed at ff_hot.
