@@ -86,7 +86,7 @@ def place_controller(folder):
     shutil.copyfile(ROOT / "build/rtl/sar_controller.vvp", Path(folder) / CONTROLLER)
 
 
-def deck(header, netlist, vdd, vref, times, folder):
+def deck(header, netlist, vdd, vref, times):
     samples = times["samples"]
     stop = samples[-1] + 14 * PERIOD_NS
 
@@ -305,7 +305,7 @@ def main():
 
     times = schedule()
     path = folder / "converter.sp"
-    path.write_text(deck(header, netlist, vdd, vref, times, folder))
+    path.write_text(deck(header, netlist, vdd, vref, times))
     place_controller(folder)
     began = time.time()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

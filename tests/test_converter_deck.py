@@ -21,7 +21,7 @@ def test_deck_from_a_folder_with_capitals(tmp_path):
     bench = load_bench()
     folder = tmp_path / "Clone" / "RunFolder"
     folder.mkdir(parents=True)
-    text = bench.deck(folder / "Header.spice", folder / "Cells.spice", 1.8, 1.2, bench.schedule(), folder)
+    text = bench.deck(folder / "Header.spice", folder / "Cells.spice", 1.8, 1.2, bench.schedule())
 
     # ngspice lowercases the model line, so its file name must hold no capital
     # and must not depend on the folder
