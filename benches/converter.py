@@ -30,8 +30,7 @@ PAIRS       = 1
 # the words, codes and C6's balance match the reltol 1e-5 run (make balance).
 STEP_NS     = float(os.environ.get("CONVERTER_STEP_NS", "5"))
 
-# Eight DC levels: both ends of the range and either side of the C5 and C6 transitions
-LEVELS = (0.010, 0.280, 0.296, 0.586, 0.598, 0.890, 0.904, 1.190)
+LEVELS = measure.DC_LEVELS
 
 DATA   = [f"data{index}" for index in range(9, -1, -1)]
 RAW    = [f"raw{index}" for index in range(11, -1, -1)]

@@ -22,6 +22,14 @@ BIN_NYQUIST   = 2039            # near fs/2
 DBFS          = -0.5
 SEED_BASE     = 1009
 
+# Power-ups with their own noise, each converting the DC levels and, through
+# the final adder, the ramp's raw decisions
+DRAW_PAIRS    = (1, 16)
+DRAW_SEEDS    = range(1010, 1040)
+DRAW_STEP     = 2               # every second ramp level, 32 a LSB
+CODE_LIMIT    = 2.0
+DNL_LIMIT     = 0.5
+
 
 def main():
     header = os.environ["SIGNOFF_HEADER"]
@@ -84,7 +92,48 @@ def main():
     print(f"sndr_db = {sndr:.3f}")
     print(f"sndr_nyquist_db = {sndr_nyquist:.3f}")
     print(f"comparator_offset_uv = {offset * 1e6:.2f}")
+    if not os.environ.get("SIGNOFF_SEED"):
+        draws(folder, weights, vref, offset, comparator_noise, ktc, ramp[::DRAW_STEP],
+              record["raw"][:ramp.size][::DRAW_STEP])
+    else:
+        print("note: the calibration draws run at the corners without mismatch")
     return 0
+
+
+# ------------------------------------------------------------------------------
+# Calibrations with distinct noise
+# ------------------------------------------------------------------------------
+def draws(folder, weights, vref, offset, comparator_noise, ktc, ramp, ramp_raws):
+    """Code error at the DC levels and ramp DNL after each of many noisy calibrations."""
+    folder = folder / "draws"
+    folder.mkdir(exist_ok=True)
+    compiled = model.compile_model(folder)
+    levels = np.array(sorted(set(measure.DC_LEVELS) | {0.0, vref}))
+    top = int(np.argmax(levels))
+
+    for pairs in DRAW_PAIRS:
+        code_errors, dnls, top_codes, corrections = [], [], [], []
+        for seed in DRAW_SEEDS:
+            parameters = folder / f"parameters_{pairs}_{seed}.txt"
+            model.write_parameters(parameters, weights, vref, offset, comparator_noise, ktc, seed)
+            record = model.run(folder, parameters, levels, np.zeros(levels.size, int), pairs=pairs,
+                               estimation_noise=True, name=f"draw_{pairs}_{seed}", compiled=compiled)
+            code_errors.append(measure.code_error(levels, record["code"]))
+            top_codes.append(int(record["code"][top]))
+            corrections.append(record["correction"])
+
+        for codes in model.replay_codes(folder, ramp_raws, corrections):
+            dnls.append(float(np.max(np.abs(measure.linearity(codes)[1]))))
+
+        code_errors, dnls = np.array(code_errors), np.array(dnls)
+        print(f"note: P = {pairs}, {len(DRAW_SEEDS)} calibrations with noise (seeds {DRAW_SEEDS[0]} to "
+              f"{DRAW_SEEDS[-1]}), noiseless conversions: code error over {levels.size} levels "
+              f"{code_errors.min():.2f} to {code_errors.max():.2f} LSB, above {CODE_LIMIT:g} LSB in "
+              f"{int(np.sum(code_errors > CODE_LIMIT))}; DNL over a ramp of {ramp.size} levels "
+              f"{dnls.min():.2f} to {dnls.max():.2f} LSB, above {DNL_LIMIT:g} LSB in {int(np.sum(dnls > DNL_LIMIT))}; "
+              f"code at {vref:g} V from {min(top_codes)} to {max(top_codes)}")
+        print(f"draws_code_error_p{pairs}_lsb = {code_errors.max():.4f}")
+        print(f"draws_dnl_p{pairs}_lsb = {dnls.max():.4f}")
 
 
 if __name__ == "__main__":

@@ -13,6 +13,10 @@ from numeral_sar.reference import CALS, CAPACITORS, MAINS, NOMINAL, PLATES, SUBS
 CODES = 1024
 CAPACITOR_NAMES = CAPACITORS
 
+# DC levels of the converter bench (V): both ends of the range and either side
+# of the C5, C6 and C6 + C5 transitions
+DC_LEVELS = (0.010, 0.280, 0.296, 0.586, 0.598, 0.890, 0.904, 1.190)
+
 
 class MeasurementError(ValueError):
     pass

@@ -153,3 +153,50 @@ def fit_offset(folder, weights, vref, levels, raws, pairs=1, span_lsb=3.0):
     offset_lsb = float(np.median(best))
     score, record = distance(offset_lsb)
     return offset_lsb * lsb, record, score
+
+
+# ------------------------------------------------------------------------------
+# Codes of recorded raw decisions under other correction words
+# ------------------------------------------------------------------------------
+def replay_codes(folder, raws, corrections):
+    """Output codes of the controller's final adder for every raw code and every set of words.
+
+    corrections is a list of correction word sets, each indexed 0 (C6) to 6 (CR).
+    A noiseless conversion's raw decisions do not depend on the words, so this
+    gives the codes that the model would convert after each calibration.
+    Returns an array of shape (sets, raws).
+    """
+    folder = Path(folder)
+    raws = np.asarray(raws, dtype=int)
+    if raws.ndim != 1 or raws.size == 0 or raws.min() < 0 or raws.max() > 4095:
+        raise MeasurementError("replay needs raw codes from 0 to 4095")
+    for words in corrections:
+        if sorted(words) != list(range(7)) or any(not -512 <= words[index] < 512 for index in range(7)):
+            raise MeasurementError("replay needs seven correction words of 10 bits each")
+    compiled = folder / "adder_replay.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "rtl/sar_correction.sv"),
+                             str(ROOT / "benches/adder_replay.sv")], capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasurementError(f"the adder replay does not compile: {result.stdout + result.stderr}")
+
+    raws_file, words_file, out = folder / "replay_raws.txt", folder / "replay_words.txt", folder / "replay_out.txt"
+    raws_file.write_text("".join(f"{raw}\n" for raw in raws))
+    words_file.write_text("".join(" ".join(str(words[index]) for index in range(7)) + "\n" for words in corrections))
+    try:
+        result = subprocess.run(["vvp", "-n", str(compiled), f"+raws={raws_file}", f"+words={words_file}",
+                                 f"+out={out}"], capture_output=True, text=True, timeout=1800)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError("the adder replay timed out") from None
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise MeasurementError(f"the adder replay failed: {(result.stdout + result.stderr).strip()[-400:]}")
+
+    lines = out.read_text().splitlines()
+    if not lines or lines[-1] != "done" or len(lines) != len(corrections) + 1:
+        raise MeasurementError(f"{out}: the adder replay did not finish")
+    try:
+        codes = np.array([[int(value) for value in line.split()] for line in lines[:-1]], dtype=int)
+    except ValueError:
+        raise MeasurementError(f"{out}: unparsed codes") from None
+    if codes.shape != (len(corrections), raws.size):
+        raise MeasurementError(f"{out}: {codes.shape} codes for {len(corrections)} sets of {raws.size} raw codes")
+    return codes

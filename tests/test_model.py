@@ -109,3 +109,26 @@ def test_raw_code_counts_half_lsb():
     assert model.raw_code(0b000000_1_0000_0) == 32
     assert model.raw_code(0b000000_0_1000_1) == 17
     assert model.raw_code(0b111111_1_1111_1) == 2 * (1008 + 16 + 15) + 1
+
+
+def test_replayed_codes_match_the_model_under_its_own_and_other_words(compiled, tmp_path):
+    weights, lsb = volts_weights(main6=1.1, main3=-0.7, redundant=-1.2)
+    levels = np.linspace(0.0, 1.2, 53)
+    record = run(compiled, tmp_path, weights, levels)
+    shifted = {index: record["correction"][index] + (3 if index == 0 else 0) for index in range(7)}
+
+    codes = model.replay_codes(tmp_path, record["raw"], [record["correction"], shifted])
+    assert list(codes[0]) == list(record["code"])
+    expected = [reference.correct([int(bit) for bit in f"{raw:012b}"], [shifted[index] for index in range(7)])
+                for raw in record["raw"]]
+    assert list(codes[1]) == expected
+    assert np.any(codes[1] != codes[0])
+
+
+@pytest.mark.parametrize("raws, words", [([], [{index: 0 for index in range(7)}]),
+                                         ([5000], [{index: 0 for index in range(7)}]),
+                                         ([5], [{index: 0 for index in range(6)}]),
+                                         ([5], [{index: 600 for index in range(7)}])])
+def test_replay_refuses_bad_input(tmp_path, raws, words):
+    with pytest.raises(measure.MeasurementError):
+        model.replay_codes(tmp_path, raws, words)
