@@ -38,7 +38,7 @@ UNITS = {
     "main6": 32, "main5": 16, "main4": 8, "main3": 4, "main2": 2, "main1": 1, "redundant": 1,
     "bridge": 1, "sub4": 8, "sub3": 4, "sub2": 2, "sub1": 1,
     "coupling": 1, "cal6": 32, "cal5": 16, "cal4": 8, "cal3": 4, "cal2": 2, "cal1": 1,
-    "cin": 63,
+    "cin": 61,
 }
 
 

@@ -44,8 +44,8 @@ cwire_clamp clamp 0 10f $ wire estimate
 * ------------------------------------------------------------------------------
 xdut vin bottom track clamp vdd 0 sampler
 
-xinput_cap top bottom sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ CIN, 63 units in one
-cplate     bottom 0 38f                                          $ met3 plate to substrate
+xinput_cap top bottom sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ CIN, 61 units in one
+cplate     bottom 0 37f                                          $ met3 plate to substrate
 
 * The top-plate switch is ideal: 10 mS with precharge_n below a tenth of the
 * supply, open once it passes half, as the precharge PMOS is with its source

@@ -12,7 +12,7 @@
 
 .subckt dac_array top cin_bottom main6 main5 main4 main3 main2 main1 redundant subtop sub4 sub3 sub2 sub1 caltop cal6 cal5 cal4 cal3 cal2 cal1 vss
 
-* input, 63 u
+* input, 61 u
 xcin_0 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcin_1 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcin_2 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -74,8 +74,6 @@ xcin_57 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcin_58 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcin_59 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcin_60 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcin_61 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcin_62 top cin_bottom sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * main 6, 32 u
 xc6_0 top main6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3

@@ -31,14 +31,14 @@ The converter is shown below. TOP is the DAC's top plate, which the comparator a
   controller ── kit buffers ── phases and plate codes
              ── error words, final adder ── data[9:0], raw[11:0], valid
 
-The array holds 207 units of cap_mim_m3_1, 3 um by 3 um, in a common-centroid arrangement inside a ring of dummies.
+The array holds 205 units of cap_mim_m3_1, 3 um by 3 um, in a common-centroid arrangement inside a ring of dummies.
 
 .. table:: Capacitor array
 
    ============== ====================== ============= =============================================
    group          units                  weight        use
    ============== ====================== ============= =============================================
-   CIN            63                     input         sampled at its bottom plate
+   CIN            61                     input         sampled at its bottom plate
    C6..C1         32, 16, 8, 4, 2, 1     512 to 16 LSB main DAC, calibrated
    CR             1, drawn 1 LSB small   about 15 LSB  redundant decision, calibrated
    CB             1, trimmed             bridge        to the sub-DAC
@@ -81,12 +81,12 @@ The pins of the top level (cells/numeral_sar.sp) are listed below. Digital pins 
 
 After rst_n rises the controller waits 60 cycles for the comparator bias, then measures C6 down to C1 and then CR. Each capacitor is measured against its rest (the capacitors below it and the sub-DAC, or the sub-DAC alone for CR) in P pairs of two measurements of nine cycles. Measurement A precharges the capacitor at VREF and its rest at ground, measurement B the other way round, and in each the calibration DAC searches TOP back to VREF in six steps of a quarter LSB. The difference of the two counts is free of the comparator's offset and of the precharge switch's injection.
 
-The error word of each capacitor is the mean over the pairs of its residue less the nominal 1 LSB, stored with two fractional bits. The correction words, with one fractional bit, are rounded once from the full-precision means, C1 first, each main word riding on CR's word and on the words below it. Calibration takes 60 + 126·P + 196 cycles, 63 us at P = 1 and 379 us at P = 16, after which cal_done rises.
+The error word of each capacitor is the mean over the pairs of its residue less the nominal 1 LSB, stored with two fractional bits. The correction words, with one fractional bit, are rounded once from the full-precision means, C1 first, each main word riding on CR's word and on the words below it. Every transition is then corrected to within a quarter LSB of its residue, but each rounding carries into every word above it, so the gain that a calibration sets moves by a few percent from one calibration to the next. Calibration takes 60 + 126·P + 196 cycles, 63 us at P = 1 and 379 us at P = 16, after which cal_done rises.
 
 4.2 Conversion
 ~~~~~~~~~~~~~~
 
-While start is high the converter samples and converts continuously, one conversion every 12 cycles. The input is tracked on CIN's bottom plate while TOP is held at VREF and the comparator stores its offset. The sampling instant is the falling clock edge that ends tracking, where the precharge switch opens. Twelve decisions follow: C6 to C1, CR, S4 to S1 and a half-LSB trial of K2. The raw code in half LSB is corrected by the words of the set bits, halved, rounded once and lowered by the pedestal of 8, so an input of 0 V gives about code 8 and VREF about code 1016. Codes are clipped to 0 and 1023.
+While start is high the converter samples and converts continuously, one conversion every 12 cycles. The input is tracked on CIN's bottom plate while TOP is held at VREF and the comparator stores its offset. The sampling instant is the falling clock edge that ends tracking, where the precharge switch opens. Twelve decisions follow: C6 to C1, CR, S4 to S1 and a half-LSB trial of K2. The raw code in half LSB is corrected by the words of the set bits, halved, rounded once and lowered by the pedestal of 8, so an input of 0 V gives about code 7 and VREF about code 987 with exact correction words. CIN has 61 units against the main array's 63, which leaves about 36 codes above VREF for the gain that each calibration sets. Codes are clipped to 0 and 1023.
 
 4.3 Timing
 ~~~~~~~~~~
@@ -108,7 +108,7 @@ Each trial settles for half a cycle (83 ns) before its strobe. A conversion's co
 4.4 Requests, reset and inputs out of range
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A calibration request during a conversion is held until that conversion ends and its code is delivered. Conversions then stop, calibration runs, and conversions resume once cal_done rises again if start is still high. start has no effect while calibration runs. A reset during calibration restarts it from the bias wait. In the controller's logic an input below 0 V or above VREF gives an end code (0 to about 8, or about 1016 to 1023) and never wraps; the sampler was simulated only within 0 to VREF.
+A calibration request during a conversion is held until that conversion ends and its code is delivered. Conversions then stop, calibration runs, and conversions resume once cal_done rises again if start is still high. start has no effect while calibration runs. A reset during calibration restarts it from the bias wait. In the controller's logic an input below 0 V gives a code from 0 to about 7, an input above VREF a code above VREF's up to 1023, and neither wraps; the sampler was simulated only within 0 to VREF.
 
 5 Electrical characteristics
 ----------------------------

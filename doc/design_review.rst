@@ -5,7 +5,7 @@
 1 Design review
 ===============
 
-The plan was read three times against the specification before circuits were drawn, each time by readers who had no part in it. Every finding came with a worked failing case, and the plan carries every fix. A fourth reading, of the drawn leaves and the differential 12-bit converter, added R23 to R27, and R27 was found by measuring CI. The table below gives the case, its severity, the fix and the test or run that covers it in this tree.
+The plan was read three times against the specification before circuits were drawn, each time by readers who had no part in it. Every finding came with a worked failing case, and the plan carries every fix. A fourth reading, of the drawn leaves and the differential 12-bit converter, added R23 to R27, and R27 was found by measuring CI. R28 came from the model over many calibrations with noise. The table below gives the case, its severity, the fix and the test or run that covers it in this tree.
 
 ==== ================================================ ======== ================================================ ================================================
 id   failing case                                     severity fix                                              covered by
@@ -83,6 +83,9 @@ R26  the 12-bit halves' sub-DAC steps differ and      medium   the behavioural c
 R27  the converter bench's 0.5 ns step caps CI time,  medium   CI planned by processor time, printed at the end converter bench at tt and ff_hot against make
      and CI time varies twofold between machines               of .ci/run; the converter bench's largest step   balance at reltol 1e-5 (same codes and stored
                                                                is 5 ns, taken from the deck's accuracy          words); .ci/run's processor time
+R28  the chained words move the gain between noisy    high     CIN of 61 units, VREF near code 987              the model bench's draws rows at P = 1 and 16
+     calibrations, and VREF, near code 1019, clipped           (doc/failures.rst F60)
+     at 1023
 ==== ================================================ ======== ================================================ ================================================
 
 2 Cases of the second review

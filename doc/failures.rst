@@ -199,4 +199,18 @@ F58  converter with every drawn leaf extracted:       the code of the 1.19 V lev
 F59  planted start-up fault not caught with the       the fault patches cells/bias.sp, which the       with the bias schematic simulated again the
      extracted bias in the converter configuration    extracted view no longer reads                   fault bites; a layout form of the fault is
      (same CI)                                                                                         needed before the bias is extracted there
+F60  model, 30 calibrations with noise at each        no headroom above VREF: CIN of 63 units weighed  CIN drawn with 61 units (980 LSB): VREF near
+     corner: VREF read as 1023 after some of them,    1012 LSB on the extracted array, so VREF sat     code 987, and 30 calibrations at each corner and
+     code error up to 11.3 LSB at P = 16 (ss_hot) and near code 1019, while the chained correction     both pairs settings read it at most at code 1014
+     11.9 LSB at P = 1 against 2 LSB; the noiseless   words move the gain by a few percent from one    (model bench); the converter bench converts 0 V
+     transistor runs had each rounded low             calibration to the next, most when CR's residue  and 1.2 V
+                                                      lies near a rounding tie
+F61  attempt on F60, correction words rounded once    with half-LSB raw decisions the output snaps     not adopted: the chained words stay, and the
+     from the full-precision chain (model bench at    each segment's correction to the half-LSB grid   headroom of F60 takes up their gain spread
+     tt): VREF at 1018 to 1022 over 30 calibrations   on its own, so neighbouring segments differ by
+     at P = 16, but DNL up to 0.69 LSB in 7 of them   two roundings; the chained words keep every step
+                                                      within one
+F62  model, 30 calibrations at P = 1 with noise: DNL  the comparator's noise of about 0.2 LSB a        not mended: P = 16 holds DNL (0.44 to 0.49 LSB
+     up to 0.69 to 0.87 LSB, above 0.5 LSB in 6 to 9  decision leaves each correction step near 0.2    over 30 calibrations); listed in signoff/pending
+     of 30 at each corner                             LSB rms after one pair
 ==== ================================================ ================================================ ================================================

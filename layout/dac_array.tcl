@@ -18,9 +18,11 @@ set outdir  [file join $root build layout]
 # three pitches east. The cal block gives up two sites beside the centre to C2
 # and runs one row longer in its west column to stay centred on K1. Most spare
 # dummies stand on the west edge to balance the cal block's moment, which keeps
-# CIN and C6..C3 within half a pitch of the centre. The other three sit at the
-# foot of the sub block's middle column, so its S1 to S3 tracks pass only two
-# TOP plates on their way out.
+# CIN and C6..C3 within half a pitch of the centre. Four more sit below the sub
+# block's middle column, so its S1 to S3 tracks pass only one TOP plate on
+# their way out, and one at the foot of the centre column. The last two are
+# CIN units given up for headroom above VREF, and each links to vss through a
+# column gap that carries no TOP strap.
 set placement {
     .6IIIII6I55III4
     .5II6IICKMKKNI6
@@ -33,10 +35,10 @@ set placement {
     .6IISUSR2MOLK55
     .446STS6KLKLKI6
     .6IIIIIINMKLK6I
-    .I54III6KLKMK56
+    .I54I.I6KLKMK56
     .54I6.I6NLKLKII
     .566I.3IKMKKIII
-    .5III.IIKI5II66
+    .5III.I.KI5II66
 }
 
 # Flipped columns (F) carry their met3 strip on the west. No sub or cal strip

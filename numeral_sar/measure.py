@@ -13,9 +13,9 @@ from numeral_sar.reference import CALS, CAPACITORS, MAINS, NOMINAL, PLATES, SUBS
 CODES = 1024
 CAPACITOR_NAMES = CAPACITORS
 
-# DC levels of the converter bench (V): both ends of the range and either side
-# of the C5, C6 and C6 + C5 transitions
-DC_LEVELS = (0.010, 0.280, 0.296, 0.586, 0.598, 0.890, 0.904, 1.190)
+# DC levels of the converter bench (V): both ends of the range and 6 mV either
+# side of the C5, C6 and C6 + C5 transitions (0.295, 0.608 and 0.922 V)
+DC_LEVELS = (0.000, 0.289, 0.301, 0.602, 0.614, 0.916, 0.928, 1.200)
 
 
 class MeasurementError(ValueError):

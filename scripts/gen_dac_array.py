@@ -14,7 +14,7 @@ LSB_PER_UNIT = 16
 
 # group, instance prefix, c0 (capm) node, c1 (met3) node, units
 GROUPS = [
-    ("input", "cin", "top", "cin_bottom", 63),
+    ("input", "cin", "top", "cin_bottom", 61),
     ("main 6", "c6", "top", "main6", 32),
     ("main 5", "c5", "top", "main5", 16),
     ("main 4", "c4", "top", "main4", 8),

@@ -44,7 +44,7 @@ def test_a_quiet_draw_gives_the_nominal_weights():
 
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("group, moved, units", [
-    ("main6", ["main6"], 32), ("main3", ["main3"], 4), ("redundant", ["redundant"], 1), ("cin", ["cin"], 63),
+    ("main6", ["main6"], 32), ("main3", ["main3"], 4), ("redundant", ["redundant"], 1), ("cin", ["cin"], 61),
     ("sub4", ["sub4"], 8), ("cal2", ["cal2"], 2),
     ("bridge", list(reference.SUBS), 1), ("coupling", list(reference.CALS), 1),
 ])

@@ -137,9 +137,9 @@ def test_plate_weights_from_a_run_of_the_array(tmp_path, skewed):
     for name, value in expected.items():
         assert errors[name] == pytest.approx(value, abs=0.15), name
 
-    # CIN has as many units as the main array
+    # CIN has 61 units against the main array's 63
     mains = sum(weights[plate] for plate in reference.MAINS)
-    assert weights["cin"] == pytest.approx(mains, rel=0.01)
+    assert weights["cin"] == pytest.approx(mains * 61 / 63, rel=0.01)
     assert 0.3 < weights["cin"] < 0.6
 
 

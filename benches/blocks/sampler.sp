@@ -37,8 +37,8 @@ cwire_clamp clamp 0 10f $ wire estimate
 xdut vin bottom track clamp vdd 0 sampler
 
 vsense bottom plate 0
-xinput_cap vref plate sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 $ CIN, 63 units in one
-cplate plate 0 38f $ met3 plate to substrate, from the array estimate
+xinput_cap vref plate sky130_fd_pr__cap_mim_m3_1 w=24.45 l=24.45 $ CIN, 61 units in one
+cplate plate 0 37f $ met3 plate to substrate, from the array estimate
 
 * ------------------------------------------------------------------------------
 * Measurements

@@ -22,7 +22,7 @@ Each conversion makes twelve decisions: C6 to C1, the redundant unit CR, the sub
 
 One block is one file. The converter's top level is cells/numeral_sar.sp, with the controller under d_cosim in Icarus.
 
-Seven leaves are drawn in Magic, each by its own short script under layout/ from the kit's device generators, on a fixed grid with fixed tracks and no router: the capacitor array (207 cap_mim_m3_1 units and a ring of dummies on a 17 by 17 grid, the placement written as a character map), the sampler, the reference hold, the preamplifier, the latch, the bias and the top-plate switches. `make` writes build/layout/BLOCK.gds for each, which is never committed, and `make figures` draws doc/figures/dac_array.png, preamp.png and sampler.png from them. Each drawn leaf has its own configuration, signoff/BLOCK.toml: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match with cells/BLOCK.sp (which carries no wire estimates), a C-only extraction, and one row on that leaf alone at the four corners on the extracted view. The recovery timer and the plate drivers stay schematics with estimated wire loads. Each block configuration under benches/blocks/ also holds the crossings of the supply and temperature ranges, which `make crossings` runs outside CI (doc/crossings.rst).
+Seven leaves are drawn in Magic, each by its own short script under layout/ from the kit's device generators, on a fixed grid with fixed tracks and no router: the capacitor array (205 cap_mim_m3_1 units and a ring of dummies on a 17 by 17 grid, the placement written as a character map), the sampler, the reference hold, the preamplifier, the latch, the bias and the top-plate switches. `make` writes build/layout/BLOCK.gds for each, which is never committed, and `make figures` draws doc/figures/dac_array.png, preamp.png and sampler.png from them. Each drawn leaf has its own configuration, signoff/BLOCK.toml: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match with cells/BLOCK.sp (which carries no wire estimates), a C-only extraction, and one row on that leaf alone at the four corners on the extracted view. The recovery timer and the plate drivers stay schematics with estimated wire loads. Each block configuration under benches/blocks/ also holds the crossings of the supply and temperature ranges, which `make crossings` runs outside CI (doc/crossings.rst).
 
 The blocks are listed below with their files, layouts and benches.
 
