@@ -56,7 +56,7 @@ sampler          largest held terminal voltage   ss_hot_high       1.991 V    1.
                                                                                          (1.988 V)
 ================ =============================== ================= ========== ========== ======================================
 
-The sampler misses only where the supply is 1.98 V, exactly as at ff_hot. The kit buffers that drive its track and clamp inputs overshoot the supply by about 17 mV themselves, so every device with its gate on those nodes and a terminal on a rail sees more than the supply. The drawn sampler adds about 25 mV to the schematic's 2.043 V. The miss stays listed in signoff/pending (sampler_terminal_voltage).
+The sampler's rows were run again at the six crossings with its bench loaded by a CIN of 61 units, and gave the same figures. The sampler misses only where the supply is 1.98 V, exactly as at ff_hot. The kit buffers that drive its track and clamp inputs overshoot the supply by about 17 mV themselves, so every device with its gate on those nodes and a terminal on a rail sees more than the supply. The drawn sampler adds about 25 mV to the schematic's 2.043 V. The miss stays listed in signoff/pending (sampler_terminal_voltage).
 
 The preamplifier's output common mode at ff_hot_low is new with the drawn bias. Its xmn2 is simulated as the four unit fingers that are drawn (F53), and these give about 8% more tail current at ff than the single device of the schematic did, so the second stage drops more across its 134 kOhm loads at 1.62 V. It is met at the four sign-off corners (0.907 V at ss_hot) and stays listed in signoff/pending (preamp_output_cm_ff_hot_low).
 

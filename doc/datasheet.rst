@@ -64,7 +64,11 @@ The pins of the top level (cells/numeral_sar.sp) are listed below. Digital pins 
    rst_n             in        asynchronous reset, active low; calibration follows its release
    start             in        converts continuously while high and the converter is calibrated
    cal_request       in        one-cycle request for a new calibration
-   pairs[4:0]        in        measurement pairs P per capacitor, 1 to 16 (0 reads as 1, above 16 as 16)
+   pairs[4:0]        in        measurement pairs P per capacitor, 1 to 16 (0 reads as 1, above 16
+                               as 16); the code error rows were run at P = 1 on transistors and
+                               at P = 1 and 16 in the model, and hold at both; the DNL and INL
+                               rows were run at P = 16 and hold; DNL at P = 1 was run in the
+                               model and fails (section 5.2); INL at P = 1 was not run
    word_select[2:0]  in        read port select: 0 to 6 for C6..C1 and CR, 7 for status
    data[9:0]         out       corrected output code
    raw[11:0]         out       raw decisions b6..b1, r, s4..s1, h of the same conversion
@@ -81,7 +85,7 @@ The pins of the top level (cells/numeral_sar.sp) are listed below. Digital pins 
 
 After rst_n rises the controller waits 60 cycles for the comparator bias, then measures C6 down to C1 and then CR. Each capacitor is measured against its rest (the capacitors below it and the sub-DAC, or the sub-DAC alone for CR) in P pairs of two measurements of nine cycles. Measurement A precharges the capacitor at VREF and its rest at ground, measurement B the other way round, and in each the calibration DAC searches TOP back to VREF in six steps of a quarter LSB. The difference of the two counts is free of the comparator's offset and of the precharge switch's injection.
 
-The error word of each capacitor is the mean over the pairs of its residue less the nominal 1 LSB, stored with two fractional bits. The correction words, with one fractional bit, are rounded once from the full-precision means, C1 first, each main word riding on CR's word and on the words below it. Every transition is then corrected to within a quarter LSB of its residue, but each rounding carries into every word above it, so the gain that a calibration sets moves by a few percent from one calibration to the next. Calibration takes 60 + 126·P + 196 cycles, 63 us at P = 1 and 379 us at P = 16, after which cal_done rises.
+The error word of each capacitor is the mean over the pairs of its residue less the nominal 1 LSB, stored with two fractional bits. The correction words, with one fractional bit, are rounded once from the full-precision means, C1 first, each main word riding on CR's word and on the words below it. Every transition is then corrected to within a quarter LSB of its residue, but each rounding carries into every word above it, so the gain that a calibration sets moves by a few percent from one calibration to the next. Calibration takes 60 + 126·P + 196 cycles, 63 us at P = 1 and 379 us at P = 16, after which cal_done rises. The comparator's noise enters every measurement, so the words differ from one calibration to the next. At P = 16 every accuracy row holds over 30 calibrations with noise at each corner. At P = 1 the code error still holds, but the DNL exceeds 0.5 LSB after up to 9 of 30 calibrations (section 5.2).
 
 4.2 Conversion
 ~~~~~~~~~~~~~~
@@ -113,37 +117,37 @@ A calibration request during a conversion is held until that conversion ends and
 5 Electrical characteristics
 ----------------------------
 
-Every figure below, unless a table names another run, comes from one CI run of .ci/run on a clean clone of 2a1bcd3, in which `signoff run` ended SIGNOFF PASS on all nine configurations in signoff/. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), with VREF at 1.2 V. Mismatch samples use fixed seeds. A figure's view is the whole converter on transistors (the extracted array, the other leaves as schematics, and the controller's RTL under d_cosim), the real-number model, an extracted leaf, or the logic.
+Every figure below, unless a table names another run, comes from one CI run of .ci/run on a clean clone of 9042618, in which `signoff run` ended SIGNOFF PASS on eight of the nine configurations in signoff/ and SIGNOFF OPEN on numeral_sar, whose one miss (draws_dnl_p1, section 5.2) is listed in signoff/pending. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), with VREF at 1.2 V. Mismatch samples use fixed seeds. A figure's view is the whole converter on transistors (the extracted array, the other leaves as schematics, and the controller's RTL under d_cosim), the real-number model, an extracted leaf, or the logic.
 
 5.1 Converter on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole converter was simulated in ngspice, calibrating at P = 1 and then converting eight DC levels that straddle the C6 and C5 transitions and reach both ends of the range. The code error is taken after offset and gain removal by a least-squares line. The rows are listed below.
+The whole converter was simulated in ngspice, calibrating at P = 1 and then converting eight DC levels: 0, 0.289, 0.301, 0.602, 0.614, 0.916, 0.928 and 1.200 V. They reach both ends of the range and lie 6 mV on either side of the C5, C6 and C6 + C5 transitions (0.295, 0.608 and 0.922 V at tt). The code error is taken after offset and gain removal by a least-squares line. The rows are listed below.
 
 .. table:: Converter on transistors
 
    ==================== ================ ============================ ============== ====================== ======================
    row                  limit            figure                       corner         view                   run
    ==================== ================ ============================ ============== ====================== ======================
-   conversion_typical   at most 2 LSB    0.53 LSB                     tt             transistors,           converter bench
+   conversion_typical   at most 2 LSB    0.67 LSB                     tt             transistors,           converter bench
                                                                                      extracted array
-   code_error           at most 2 LSB    0.26 (ss_hot) to             every corner   transistors,           converter bench
-                                         0.55 LSB (ff_hot)                           extracted array
-   code_error_mismatch  at most 2 LSB    0.26 to 0.55 LSB             tt, 3 samples  transistors,           converter bench
+   code_error           at most 2 LSB    0.44 (ss_hot) to             every corner   transistors,           converter bench
+                                         0.67 LSB (tt)                               extracted array
+   code_error_mismatch  at most 2 LSB    0.35 to 0.48 LSB             tt, 3 samples  transistors,           converter bench
                                                                                      extracted array
-   word_error           at most 0.5 LSB  0.14 (ss_cold) to            every corner   transistors,           converter bench
+   word_error           at most 0.5 LSB  0.13 (ss_cold) to            every corner   transistors,           converter bench
                                          0.22 LSB (ff_hot)                           extracted array
    power                at most 220 uW   102 uW (73 analog and        tt             transistors; gate      converter bench
                                          VREF, 29 controller)                        netlist in OpenSTA
-   model_agreement      at most 0.5 LSB  0.00 LSB                     tt             model and              converter bench
+   model_agreement      at most 0.5 LSB  0.16 LSB                     tt             model and              converter bench
                                                                                      transistors
-   skewed_code_error    at most 2 LSB    0.26 to 0.61 LSB (ss_hot)    every corner   transistors,           calibration_range
+   skewed_code_error    at most 2 LSB    0.32 to 0.55 LSB (ss_cold)   every corner   transistors,           calibration_range
                                                                                      skewed schematic array
    skewed_word_error    at most 0.5 LSB  0.15 to 0.25 LSB (ss_cold)   every corner   transistors,           calibration_range
                                                                                      skewed schematic array
    ==================== ================ ============================ ============== ====================== ======================
 
-For the agreement row the noiseless model runs on the converter run's own plate weights and levels, with its single input offset fitted to the run's raw decisions. At tt the fitted offset was +10.8 uV (+0.02 LSB) at TOP, the code error differed by 0.0015 LSB, the model's raw decisions equalled the transistors' at all eight levels, and none of the seven stored words differed. The controller's power fell from 103 uW to 28 uW when its calibration and output registers were put behind clock gates.
+VREF converted to codes 966 (tt) to 998 (tt, sample 2) on the nominal array and to 979 to 1006 on the skewed array, and 0 V to code 7 or 8 (2 or 3 on the skewed array, whose CR is 5 LSB small). For the agreement row the noiseless model runs on the converter run's own plate weights and levels, with its single input offset fitted to the run's raw decisions. At tt the fitted offset was +65.6 uV (+0.12 LSB) at TOP, the code error differed by 0.16 LSB, and the model's raw decisions equalled the transistors' at all eight levels. Two of the seven stored words differed, which moved the model's chained gain (VREF at code 989 against 966), and the code error removes gain. The controller's power fell from 103 uW to 28 uW when its calibration and output registers were put behind clock gates.
 
 5.2 Model
 ~~~~~~~~~
@@ -157,14 +161,33 @@ The model bench takes the plate weights and C_TOP from a run of the extracted ar
    ==================== ================ ============================ ============== ====================== ======================
    dnl                  within 0.5 LSB   0.25 to 0.41 LSB             every corner,  model                  model bench
                                          (tt, sample 1)               3 samples
-   inl                  within 1 LSB     0.26 to 0.54 LSB             every corner,  model                  model bench
+   inl                  within 1 LSB     0.22 to 0.52 LSB             every corner,  model                  model bench
                                          (ff_hot, sample 1)           3 samples
-   sndr                 at least 57 dB   58.5 (ff_hot) to 59.5 dB     every corner   model                  model bench
-   sndr_nyquist         at least 59 dB   58.5 (ff_hot) to 59.4 dB     every corner   model                  model bench
+   sndr                 at least 57 dB   58.1 (ff_hot) to 59.1 dB     every corner   model                  model bench
+   sndr_nyquist         at least 59 dB   58.1 (ff_hot) to 59.1 dB     every corner   model                  model bench
                         (stretch)
    ==================== ================ ============================ ============== ====================== ======================
 
-The stretch row sndr_nyquist was missed at ff_hot (58.5 dB against 59 dB), where the comparator's noise is largest. It gates nothing, and stands in signoff/pending as a figure not met. The parameters that the model took at each corner are listed below.
+The stretch row sndr_nyquist was missed at tt (58.7 dB), ss_hot (58.8 dB) and ff_hot (58.1 dB, where the comparator's noise is largest) against 59 dB, and met at ss_cold (59.1 dB). CIN of 61 units costs about 0.3 dB of signal against the 63 units before. The row gates nothing, and stands in signoff/pending as a figure not met.
+
+The model bench also calibrates 30 times with noise (seeds 1010 to 1039) at P = 1 and at P = 16, at each corner without mismatch. After each calibration it converts the eight DC levels of section 5.1 without noise, and it replays the ramp's raw decisions through the controller's final adder with that calibration's correction words for the DNL. A noiseless conversion's raw decisions do not depend on the words, so the replay gives the codes that the model would convert. The rows, which are the project's own, are listed below.
+
+.. table:: Model over 30 calibrations with noise
+
+   ==================== ================ ============================ ============== ====================== ======================
+   row                  limit            figure                       corner         view                   run
+   ==================== ================ ============================ ============== ====================== ======================
+   draws_code_error_p16 at most 2 LSB    0.56 (ss_cold) to            every corner   model                  model bench
+                                         0.80 LSB (ss_hot)
+   draws_code_error_p1  at most 2 LSB    0.62 (tt) to                 every corner   model                  model bench
+                                         0.80 LSB (ss_hot)
+   draws_dnl_p16        within 0.5 LSB   0.44 (ff_hot) to             every corner   model                  model bench
+                                         0.49 LSB (tt)
+   draws_dnl_p1         within 0.5 LSB   0.69 (ss_hot) to             every corner   model                  model bench
+                                         0.87 LSB (ss_cold), failing
+   ==================== ================ ============================ ============== ====================== ======================
+
+Over these calibrations VREF converted to codes 963 to 1014, so the gain that a calibration sets moves by about 2.5% either way (section 4.1) and stays below the clip at 1023. At P = 1 the DNL exceeded 0.5 LSB after 6 to 9 of the 30 calibrations at each corner, because the comparator's noise of about 0.2 LSB a decision leaves each correction step near 0.2 LSB rms after one pair. The parameters that the model took at each corner are listed below.
 
 .. table:: Model parameters from the block runs, no mismatch
 
@@ -172,13 +195,13 @@ The stretch row sndr_nyquist was missed at ff_hot (58.5 dB against 59 dB), where
    corner   C_TOP (fF) kT/C (uV)  offset V_os (uV) preamplifier noise per decision (uV)
                                                    (uV, .noise)       with offset storage
    ======== ========== ========== ================ ================== ====================
-   tt       2940       37.5       +19.1            79.9               113
-   ss_hot   3405       40.2       -19.1            89.0               126
-   ss_cold  3407       30.7       +8.2             68.7               97
-   ff_hot   2528       46.6       +41.0            97.1               137
+   tt       2898       37.8       +19.1            79.9               113
+   ss_hot   3356       40.5       -19.1            89.0               126
+   ss_cold  3358       31.0       +8.2             68.7               97
+   ff_hot   2493       47.0       +41.0            97.1               137
    ======== ========== ========== ================ ================== ====================
 
-The logic bench also converts with the model over mismatch draws of the array's units at the kit's two MIM mismatch figures, 0.15% (the combined models that signoff loads) and 0.9% (the kit's other model), estimating at P = 16 and finding DNL from a ramp of 16 steps a LSB. In CI, 10 of 10 draws at each figure held DNL within 0.5 LSB (worst 0.49 and 0.43 LSB). `make yield` ran 300 draws at each figure once on this design: 300 of 300 held at 0.15% (worst 0.49 LSB) and 298 of 300 at 0.9% (the two misses read 0.55 and 0.56 LSB). The draws scale the plate weights to first order in each unit's error.
+The logic bench also converts with the model over mismatch draws of the array's units at the kit's two MIM mismatch figures, 0.15% (the combined models that signoff loads) and 0.9% (the kit's other model), estimating at P = 16 and finding DNL from a ramp of 16 steps a LSB. In CI, 10 of 10 draws at each figure held DNL within 0.5 LSB (worst 0.47 and 0.43 LSB). `make yield` ran 300 draws at each figure once, while CIN still had 63 units, and was not run again since: 300 of 300 held at 0.15% (worst 0.49 LSB) and 298 of 300 at 0.9% (the two misses read 0.55 and 0.56 LSB). The draws scale the plate weights to first order in each unit's error.
 
 5.3 Comparator, bias and logic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -193,7 +216,7 @@ The remaining rows are listed below. The noise figure is an estimate from .noise
    comparator_noise     at most 0.35 mV  0.089 mV rms                 ss_hot         schematic, .noise      comparator_noise deck
                                                                                      estimate
    bias_startup         at most 10 us    1.01 to 1.10 us              every corner   schematic              startup deck
-   logic_bench          0 failures       0 in 234715 checks           none           RTL and model          logic bench
+   logic_bench          0 failures       0 in 228340 checks           none           RTL and model          logic bench
    logic_reset          0 unknown bits   0 in 50 checks               none           RTL                    reset test
    flow_setup           at least 0 ns    2.10 ns                      slow, 5%        routed controller      flow script
    flow_hold            at least 0 ns    0.108 ns                     fast, 5%        routed controller      flow script
@@ -211,8 +234,8 @@ Every analog leaf but the recovery timer and the plate drivers is drawn in Magic
    ================ ============================ ============== ========================== ==================================
    leaf             row                          limit          figure over four corners   bench
    ================ ============================ ============== ========================== ==================================
-   sampler          SNDR of the held values,     at least 74 dB 103.2 (ff_hot) to          benches/sampler_held_sine.sp
-                    bin 31 of 64, -0.5 dBFS                     106.8 dB
+   sampler          SNDR of the held values,     at least 74 dB 102.2 (ff_hot) to          benches/sampler_held_sine.sp
+                    bin 31 of 64, -0.5 dBFS                     106.5 dB
    reference_hold   held reference 80 ns after   at most        0.011 to 0.029 LSB (tt)    benches/reference_hold_residue.sp
                     a 0.3 V overdrive            0.05 LSB
    preamp           fine settling after the CR   at most 83 ns  50.2 to 75.1 ns (ss_hot)   benches/blocks/preamp.sp
@@ -225,7 +248,7 @@ Every analog leaf but the recovery timer and the plate drivers is drawn in Magic
    dac_array        largest main residue         at most 6 LSB  0.26 to 0.34 LSB           benches/dac_array.py
    ================ ============================ ============== ========================== ==================================
 
-The layouts measure 57 by 68 um (preamplifier), 22 by 28 um (sampler), 38 by 35 um (reference hold), 30 by 39 um (latch), 18 by 15 um (bias) and 9 by 6.5 um (top-plate switches). The sampler's switch and cascode stand in two p-wells inside one deep n-well on vdd, and the planted fault that leaves out that deep n-well is caught by LVS.
+The layouts measure 57 by 68 um (preamplifier), 22 by 28 um (sampler), 38 by 35 um (reference hold), 30 by 39 um (latch), 18 by 15 um (bias) and 9 by 6.5 um (top-plate switches). The sampler's switch and cascode stand in two p-wells inside one deep n-well on vdd, and the planted fault that leaves out that deep n-well is caught by LVS. The sampler's bench loads it with a CIN of 61 units.
 
 5.5 Schematic and extracted views
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -256,12 +279,12 @@ The figures that moved when the leaves were drawn are listed below, with the sch
    processor time of one converter run  tt         570 s                976 s                converter bench, 5 ns step
    ==================================== ========== ==================== ==================== ===========================
 
-With every leaf extracted, the converter met every row at tt, ss_cold and ff_hot, but at ss_hot the code of the 1.19 V level clipped at 1023 on both arrays (code_error 6.92 LSB, skewed_code_error 5.25 LSB). The calibrated gain there stood about 2.8% above tt's, partly the corner's own and partly one step of the correction chain that rides on CR's word, and the top level, 8 LSB under full scale, needed about code 1030 (doc/failures.rst F58). The converter's rows are therefore judged with the leaves as schematics until the converter has more headroom above code 1016, and the item stands in signoff/pending.
+With every leaf extracted and CIN of 63 units, the converter met every row at tt, ss_cold and ff_hot, but at ss_hot the code of the 1.19 V level clipped at 1023 on both arrays (code_error 6.92 LSB, skewed_code_error 5.25 LSB). That calibration's chained words had set a gain near the top of their spread, and VREF then lay above code 1023 (doc/failures.rst F58, F60). CIN now has 61 units, which leaves about 36 codes above VREF. The leaves have not been put back extracted in the converter's rows since, so those rows still simulate their schematics, and the item stands in signoff/pending.
 
 6 Typical curves
 ----------------
 
-The first three curves are drawn by scripts/plot_datasheet.py (`make figures`) from the sign-off folder of the CI run of the commit "make figures draws the datasheet curves", whose figures are the same as in the run of section 5; each plot names its generator and run. The array, the preamplifier and the sampler are drawn by scripts/plot_layout.py from the GDS that their layout scripts write.
+The first three curves are drawn by scripts/plot_datasheet.py (`make figures`) from the sign-off folder of the CI run of section 5, and each plot names its generator and run. The array, the preamplifier and the sampler are drawn by scripts/plot_layout.py from the GDS that their layout scripts write.
 
 .. figure:: figures/dnl_inl.png
 
@@ -295,4 +318,4 @@ The model has no sampler, so its SNDR carries neither the sampler's bandwidth no
 8 Open items
 ------------
 
-Every open item stands in signoff/pending with its reason. The six newly drawn leaves are not yet simulated extracted in the converter's rows, because with them extracted the code of the 1.19 V level clipped at ss_hot (section 5.5). With the leaves drawn, the preamplifier's output common mode falls to 0.863 V against 0.9 V at the crossing ff_hot_low, its stored offset reaches 1.17 mV in one of ten samples against its 1 mV budget, and the latch draws 5.12 uW against its 5 uW budget at ff_hot. One converter run takes about 1,000 s of processor time with the leaves extracted, against the plan's 10 minutes. The sampler still puts 2.044 V across one device at ff_hot (extracted), because the kit buffers that drive its track and clamp inputs overshoot VDD by 17 mV themselves, and the preamplifier's .noise estimate is 0.094 mV against its own 0.09 mV budget at the crossing ff_hot_low, while the specification's noise row is met. The stretch row sndr_nyquist is missed at ff_hot.
+Every open item stands in signoff/pending with its reason. The six newly drawn leaves are not yet simulated extracted in the converter's rows. With them extracted, the code of VREF clipped at ss_hot while CIN had 63 units, and that run has not been repeated with 61 units (section 5.5). Calibrated at P = 1, the converter exceeds 0.5 LSB of DNL after up to 9 of 30 calibrations (section 5.2). With the leaves drawn, the preamplifier's output common mode falls to 0.863 V against 0.9 V at the crossing ff_hot_low, its stored offset reaches 1.17 mV in one of ten samples against its 1 mV budget, and the latch draws 5.12 uW against its 5 uW budget at ff_hot. One converter run takes about 1,000 s of processor time with the leaves extracted, against the plan's 10 minutes. The sampler still puts 2.046 V across one device at ff_hot (extracted), because the kit buffers that drive its track and clamp inputs overshoot VDD by 17 mV themselves, and the preamplifier's .noise estimate is 0.094 mV against its own 0.09 mV budget at the crossing ff_hot_low, while the specification's noise row is met. The stretch row sndr_nyquist is missed at tt, ss_hot and ff_hot.

@@ -187,11 +187,11 @@ F57  latch extracted: resolution of 1 mV 5.18 ns at   192 fF of drawn wiring aga
      tt and 9.08 ns at ss_cold against 1.72 and 2.81  estimates, mostly full-width logic tracks and    ns; the block bench's power row misses at ff_hot
      ns on the schematic with wire estimates, and     the rails that keep the mirrored halves matched  (5.12 uW against 5 uW, listed in
      2.85 uW against 1.18 uW at tt                                                                     signoff/pending); a tighter layout stays open
-F58  converter with every drawn leaf extracted:       the code of the 1.19 V level clipped at 1023: at not mended: the converter configurations
-     code_error 6.92 LSB and skewed_code_error 5.25   ss_hot the calibrated gain stood about 2.8%      simulate the leaves' schematics again and stage
-     LSB at ss_hot against 2 LSB (clean-clone CI of   above tt's (788 against 766 at 0.904 V), about   3 stays open; the converter needs more headroom
-     16990c2; every other corner 0.24 to 0.26 LSB)    1.4% of it the corner's own (the noiseless model above code 1016, or a correction chain whose
-                                                      on the same weights gave 777) and the rest one   gain steps are finer
+F58  converter with every drawn leaf extracted:       the code of the 1.19 V level clipped at 1023: at the converter configurations simulate the
+     code_error 6.92 LSB and skewed_code_error 5.25   ss_hot the calibrated gain stood about 2.8%      leaves' schematics again and stage 3 stays open;
+     LSB at ss_hot against 2 LSB (clean-clone CI of   above tt's (788 against 766 at 0.904 V), about   the missing headroom above VREF was mended later
+     16990c2; every other corner 0.24 to 0.26 LSB)    1.4% of it the corner's own (the noiseless model (F60)
+                                                      on the same weights gave 777) and the rest one
                                                       step of the correction chain, which adds CR's
                                                       correction word to every main word; the top
                                                       level, 8 LSB under full scale, then needed about
