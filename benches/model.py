@@ -58,7 +58,8 @@ def main():
     nyquist = measure.sine_levels(BIN_NYQUIST, 0.0, vref, DBFS)
     levels = np.concatenate([ramp, fs5, nyquist])
     noisy = np.concatenate([np.zeros(ramp.size, int), np.ones(fs5.size + nyquist.size, int)])
-    record = model.run(folder, parameters, levels, noisy, pairs=PAIRS, estimation_noise=True)
+    compiled = model.compile_model(folder)
+    record = model.run(folder, parameters, levels, noisy, pairs=PAIRS, estimation_noise=True, compiled=compiled)
 
     codes = record["code"]
     ramp_codes = codes[:ramp.size]
@@ -93,7 +94,7 @@ def main():
     print(f"sndr_nyquist_db = {sndr_nyquist:.3f}")
     print(f"comparator_offset_uv = {offset * 1e6:.2f}")
     if not os.environ.get("SIGNOFF_SEED"):
-        draws(folder, weights, vref, offset, comparator_noise, ktc, ramp[::DRAW_STEP],
+        draws(folder, compiled, weights, vref, offset, comparator_noise, ktc, ramp[::DRAW_STEP],
               record["raw"][:ramp.size][::DRAW_STEP])
     else:
         print("note: the calibration draws run at the corners without mismatch")
@@ -103,11 +104,10 @@ def main():
 # ------------------------------------------------------------------------------
 # Calibrations with distinct noise
 # ------------------------------------------------------------------------------
-def draws(folder, weights, vref, offset, comparator_noise, ktc, ramp, ramp_raws):
+def draws(folder, compiled, weights, vref, offset, comparator_noise, ktc, ramp, ramp_raws):
     """Code error at the DC levels and ramp DNL after each of many noisy calibrations."""
     folder = folder / "draws"
     folder.mkdir(exist_ok=True)
-    compiled = model.compile_model(folder)
     levels = np.array(sorted(set(measure.DC_LEVELS) | {0.0, vref}))
     top = int(np.argmax(levels))
 

@@ -83,15 +83,15 @@ def read_record(path, levels):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
-def compile_model(folder):
+def compile_model(folder, sources=SOURCES, name="model"):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasurementError(f"{tool} is not installed")
-    compiled = Path(folder) / "model.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(compiled)] + [str(ROOT / path) for path in SOURCES],
+    compiled = Path(folder) / f"{name}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(compiled)] + [str(ROOT / path) for path in sources],
                             capture_output=True, text=True)
     if result.returncode != 0:
-        raise MeasurementError(f"the model does not compile: {result.stdout + result.stderr}")
+        raise MeasurementError(f"the {name.replace('_', ' ')} does not compile: {result.stdout + result.stderr}")
     return compiled
 
 
@@ -173,11 +173,7 @@ def replay_codes(folder, raws, corrections):
     for words in corrections:
         if sorted(words) != list(range(7)) or any(not -512 <= words[index] < 512 for index in range(7)):
             raise MeasurementError("replay needs seven correction words of 10 bits each")
-    compiled = folder / "adder_replay.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "rtl/sar_correction.sv"),
-                             str(ROOT / "benches/adder_replay.sv")], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasurementError(f"the adder replay does not compile: {result.stdout + result.stderr}")
+    compiled = compile_model(folder, ["rtl/sar_correction.sv", "benches/adder_replay.sv"], "adder_replay")
 
     raws_file, words_file, out = folder / "replay_raws.txt", folder / "replay_words.txt", folder / "replay_out.txt"
     raws_file.write_text("".join(f"{raw}\n" for raw in raws))
