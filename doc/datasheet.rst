@@ -117,7 +117,7 @@ A calibration request during a conversion is held until that conversion ends and
 5 Electrical characteristics
 ----------------------------
 
-Every figure below, unless a table names another run, comes from one CI run of .ci/run on a clean clone of 9042618, in which `signoff run` ended SIGNOFF PASS on eight of the nine configurations in signoff/ and SIGNOFF OPEN on numeral_sar, whose one miss (draws_dnl_p1, section 5.2) is listed in signoff/pending. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), with VREF at 1.2 V. Mismatch samples use fixed seeds. A figure's view is the whole converter on transistors (the extracted array, the other leaves as schematics, and the controller's RTL under d_cosim), the real-number model, an extracted leaf, or the logic.
+Every figure below, unless a table names another run, comes from one CI run of .ci/run on a clean clone of 9292743 (the same figures as the run of 9042618), in which `signoff run` ended SIGNOFF PASS on eight of the nine configurations in signoff/ and SIGNOFF OPEN on numeral_sar, whose one miss (draws_dnl_p1, section 5.2) is listed in signoff/pending. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), with VREF at 1.2 V. Mismatch samples use fixed seeds. A figure's view is the whole converter on transistors (the extracted array, the other leaves as schematics, and the controller's RTL under d_cosim), the real-number model, an extracted leaf, or the logic.
 
 5.1 Converter on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -284,7 +284,7 @@ With every leaf extracted and CIN of 63 units, the converter met every row at tt
 6 Typical curves
 ----------------
 
-The first three curves are drawn by scripts/plot_datasheet.py (`make figures`) from the sign-off folder of the CI run of section 5, and each plot names its generator and run. The array, the preamplifier and the sampler are drawn by scripts/plot_layout.py from the GDS that their layout scripts write.
+The first three curves are drawn by scripts/plot_datasheet.py (`make figures`) from the sign-off folder of the CI run of 9042618, whose figures section 5 repeats, and each plot names its generator and run. The array, the preamplifier and the sampler are drawn by scripts/plot_layout.py from the GDS that their layout scripts write.
 
 .. figure:: figures/dnl_inl.png
 
