@@ -213,4 +213,24 @@ F61  attempt on F60, correction words rounded once    with half-LSB raw decision
 F62  model, 30 calibrations at P = 1 with noise: DNL  the comparator's noise of about 0.2 LSB a        not mended: P = 16 holds DNL (0.44 to 0.49 LSB
      up to 0.69 to 0.87 LSB, above 0.5 LSB in 6 to 9  decision leaves each correction step near 0.2    over 30 calibrations); listed in signoff/pending
      of 30 at each corner                             LSB rms after one pair
+F63  attempt on F62, one offset storage for both      a shared storage cancels only the half of the    not built (it needs an offset storage control
+     measurements of a pair, tried in the model at    noise power that the storage samples; the        apart from hold): P = 16 stays the default
+     each corner with the pair's noise at the         decision's own half and each search's quarter-
+     preamplifier's .noise alone: DNL above 0.5 LSB   LSB quantization remain, against the quarter LSB
+     after 3 (tt, 0.51), 3 (ss_hot, 0.57), 1          that the half-LSB correction grid leaves for a
+     (ss_cold, 0.53) and 6 (ff_hot, 0.81) of 30       transition's estimate
+F64  attempt on F62, each search step decided by the  a majority narrows only the decision's own       not adopted
+     majority of three strobes (controller patch in a noise; the noise that the offset storage holds
+     scratch tree, model with the stored noise held   moves all three votes of a measurement alike
+     through each measurement): DNL above 0.5 LSB
+     after 10 (tt, 0.71), 4 (ss_hot, 0.81), 2
+     (ss_cold, 0.57) and 17 (ff_hot, 0.68) of 30;
+     with F63 as well 4, 2, 2 and 9 of 30 (worst 0.60
+     LSB)
+F65  model, noise of the offset storage: the model    the plan's model equation draws n_cmp per        not changed in this issue, and the draws_dnl_p1
+     draws the comparator's whole noise anew at each  decision, although the storage samples half its  row's figure understates the miss: with the
+     decision, so at P = 1 it understates the DNL     power once a release of TOP and holds it through stored half held, 13 (tt, 0.84), 15 (ss_hot,
+     miss                                             the measurement                                  0.96), 6 (ss_cold, 0.84) and 22 (ff_hot, 0.99)
+                                                                                                       of 30 exceed 0.5 LSB at P = 1; at P = 16 DNL
+                                                                                                       stays 0.49 (tt) and 0.44 LSB (ff_hot)
 ==== ================================================ ================================================ ================================================
