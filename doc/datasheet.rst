@@ -187,7 +187,7 @@ The model bench also calibrates 30 times with noise (seeds 1010 to 1039) at P = 
                                          0.87 LSB (ss_cold), failing
    ==================== ================ ============================ ============== ====================== ======================
 
-Over these calibrations VREF converted to codes 963 to 1014, so the gain that a calibration sets moves by about 2.5% either way (section 4.1) and stays below the clip at 1023. At P = 1 the DNL exceeded 0.5 LSB after 6 to 9 of the 30 calibrations at each corner. The correction grid is half an LSB, because the raw code's last trial is half an LSB, so each main transition keeps a quarter LSB for the error of its estimate, and one pair leaves about 0.2 LSB rms of comparator noise and up to a quarter LSB of search quantization in it. Three changes were tried in the model and none held all 30 calibrations at every corner (doc/failures.rst F61, F63 and F64); the best, one offset storage for both measurements of a pair, still left 1 to 6 of 30 above 0.5 LSB. The model draws the comparator's whole noise anew at each decision, while the offset storage samples half of its power once a measurement and holds it; run so in a scratch copy of the model, 6 to 22 of 30 calibrations at P = 1 exceeded 0.5 LSB (up to 0.99 LSB at ff_hot), and at P = 16 the DNL stayed at 0.49 LSB (tt) and 0.44 LSB (ff_hot) (F65). The parameters that the model took at each corner are listed below.
+Over these calibrations VREF converted to codes 963 to 1014, so the gain that a calibration sets moves by about 2.5% either way (section 4.1) and stays below the clip at 1023. At P = 1 the DNL exceeded 0.5 LSB after 6 to 9 of the 30 calibrations at each corner. The correction grid is half an LSB, because the raw code's last trial is half an LSB, so each main transition keeps a quarter LSB for the error of its estimate, and one pair leaves about 0.2 LSB rms of comparator noise and up to a quarter LSB of search quantization in it. Four changes were tried in the model and none held all 30 calibrations at every corner (doc/failures.rst F61, F63, F64 and F66); the best, one offset storage for both measurements of a pair, still left 1 to 6 of 30 above 0.5 LSB. The model draws the comparator's whole noise anew at each decision, while the offset storage samples half of its power once a measurement and holds it; run so in a scratch copy of the model, 6 to 22 of 30 calibrations at P = 1 exceeded 0.5 LSB (up to 0.99 LSB at ff_hot), and at P = 16 the DNL stayed at 0.49 LSB (tt) and 0.44 LSB (ff_hot) (F65). The parameters that the model took at each corner are listed below.
 
 .. table:: Model parameters from the block runs, no mismatch
 
@@ -318,4 +318,4 @@ The model has no sampler, so its SNDR carries neither the sampler's bandwidth no
 8 Open items
 ------------
 
-Every open item stands in signoff/pending with its reason. The six newly drawn leaves are not yet simulated extracted in the converter's rows. With them extracted, the code of VREF clipped at ss_hot while CIN had 63 units, and that run has not been repeated with 61 units (section 5.5). Calibrated at P = 1, the converter exceeds 0.5 LSB of DNL after up to 9 of 30 calibrations in the model, and after up to 22 of 30 with the offset storage's noise held through each measurement; three recorded attempts did not mend it (section 5.2). With the leaves drawn, the preamplifier's output common mode falls to 0.863 V against 0.9 V at the crossing ff_hot_low, its stored offset reaches 1.17 mV in one of ten samples against its 1 mV budget, and the latch draws 5.12 uW against its 5 uW budget at ff_hot. One converter run takes about 1,000 s of processor time with the leaves extracted, against the plan's 10 minutes. The sampler still puts 2.046 V across one device at ff_hot (extracted), because the kit buffers that drive its track and clamp inputs overshoot VDD by 17 mV themselves, and the preamplifier's .noise estimate is 0.094 mV against its own 0.09 mV budget at the crossing ff_hot_low, while the specification's noise row is met. The stretch row sndr_nyquist is missed at tt, ss_hot and ff_hot.
+Every open item stands in signoff/pending with its reason. The six newly drawn leaves are not yet simulated extracted in the converter's rows. With them extracted, the code of VREF clipped at ss_hot while CIN had 63 units, and that run has not been repeated with 61 units (section 5.5). Calibrated at P = 1, the converter exceeds 0.5 LSB of DNL after up to 9 of 30 calibrations in the model, and after up to 22 of 30 with the offset storage's noise held through each measurement; four recorded attempts did not mend it (section 5.2). With the leaves drawn, the preamplifier's output common mode falls to 0.863 V against 0.9 V at the crossing ff_hot_low, its stored offset reaches 1.17 mV in one of ten samples against its 1 mV budget, and the latch draws 5.12 uW against its 5 uW budget at ff_hot. One converter run takes about 1,000 s of processor time with the leaves extracted, against the plan's 10 minutes. The sampler still puts 2.046 V across one device at ff_hot (extracted), because the kit buffers that drive its track and clamp inputs overshoot VDD by 17 mV themselves, and the preamplifier's .noise estimate is 0.094 mV against its own 0.09 mV budget at the crossing ff_hot_low, while the specification's noise row is met. The stretch row sndr_nyquist is missed at tt, ss_hot and ff_hot.

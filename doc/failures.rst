@@ -233,4 +233,12 @@ F65  model, noise of the offset storage: the model    the plan's model equation 
      miss                                             the measurement                                  0.96), 6 (ss_cold, 0.84) and 22 (ff_hot, 0.99)
                                                                                                        of 30 exceed 0.5 LSB at P = 1; at P = 16 DNL
                                                                                                        stays 0.49 (tt) and 0.44 LSB (ff_hot)
+F66  attempt on F62, each main capacitor measured     in the redundant region CR's transition and a    not adopted
+     against the mains below it and CR, so that one   main transition fall in one output code, and
+     pair estimates its transition's step (controller there CR's word no longer cancels out of the
+     patch in a scratch tree, model at each corner):  main word, so two pairs' noise still meet
+     DNL above 0.5 LSB after 6 (tt, 0.61), 6 (ss_hot,
+     0.64), 4 (ss_cold, 0.60) and 11 (ff_hot, 0.68)
+     of 30; with the stored noise held 10, 12, 5 and
+     15 of 30
 ==== ================================================ ================================================ ================================================

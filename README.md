@@ -76,7 +76,7 @@ The project's own rows are listed below.
 | draws_code_error_p16 | at most 2 LSB | 0.56 to 0.80 LSB (ss_hot) | model bench at each corner, 30 calibrations at P = 16 with noise, DC levels |
 | draws_code_error_p1 | at most 2 LSB | 0.62 to 0.80 LSB (ss_hot) | the same at P = 1 |
 | draws_dnl_p16 | within 0.5 LSB | 0.44 to 0.49 LSB (tt) | model bench at each corner, 30 calibrations at P = 16, ramp replayed through the final adder |
-| draws_dnl_p1 | within 0.5 LSB | 0.69 to 0.87 LSB (ss_cold), missed and listed after three recorded attempts | the same at P = 1 |
+| draws_dnl_p1 | within 0.5 LSB | 0.69 to 0.87 LSB (ss_cold), missed and listed after four recorded attempts | the same at P = 1 |
 | bias_loop_gain | at most 0.8 | 0.49 to 0.52 over the four corners | start-up deck, 0.2 uA step into nbias, schematics |
 | bias_step_overshoot | at most 5% | 0% | start-up deck, schematics |
 | main_residue (dac_array) | at most 6 LSB | 0.26 to 0.34 LSB | drawn-array bench at each corner, extracted array |
