@@ -95,6 +95,16 @@ def compile_model(folder, sources=SOURCES, name="model"):
     return compiled
 
 
+def simulate(compiled, plusargs, what):
+    """Runs a compiled bench in vvp; returns its output and whether it ended without error or $fatal."""
+    try:
+        result = subprocess.run(["vvp", "-n", str(compiled)] + plusargs, capture_output=True, text=True, timeout=1800)
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"the {what} timed out") from None
+    output = result.stdout + result.stderr
+    return output, result.returncode == 0 and "FATAL" not in output
+
+
 def run(folder, parameters, levels, noisy, pairs=16, estimation_noise=True, name="model", compiled=None):
     """One model run: estimation with P pairs, then the levels in order."""
     folder = Path(folder)
@@ -102,14 +112,10 @@ def run(folder, parameters, levels, noisy, pairs=16, estimation_noise=True, name
     levels_file = folder / f"{name}_levels.txt"
     write_levels(levels_file, levels, noisy)
     out = folder / f"{name}_out.txt"
-    try:
-        result = subprocess.run(["vvp", "-n", str(compiled), f"+parameters={parameters}", f"+levels={levels_file}",
-                                 f"+out={out}", f"+pairs={pairs}", f"+estimation_noise={int(estimation_noise)}"],
-                                capture_output=True, text=True, timeout=1800)
-    except subprocess.TimeoutExpired:
-        raise MeasurementError("the model run timed out") from None
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+    output, finished = simulate(compiled, [f"+parameters={parameters}", f"+levels={levels_file}", f"+out={out}",
+                                           f"+pairs={pairs}", f"+estimation_noise={int(estimation_noise)}"], "model run")
+    (folder / f"{name}.log").write_text(output)
+    if not finished:
         raise MeasurementError(f"the model run failed; see {folder / name}.log")
     return read_record(out, levels)
 
@@ -178,13 +184,9 @@ def replay_codes(folder, raws, corrections):
     raws_file, words_file, out = folder / "replay_raws.txt", folder / "replay_words.txt", folder / "replay_out.txt"
     raws_file.write_text("".join(f"{raw}\n" for raw in raws))
     words_file.write_text("".join(" ".join(str(words[index]) for index in range(7)) + "\n" for words in corrections))
-    try:
-        result = subprocess.run(["vvp", "-n", str(compiled), f"+raws={raws_file}", f"+words={words_file}",
-                                 f"+out={out}"], capture_output=True, text=True, timeout=1800)
-    except subprocess.TimeoutExpired:
-        raise MeasurementError("the adder replay timed out") from None
-    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise MeasurementError(f"the adder replay failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    output, finished = simulate(compiled, [f"+raws={raws_file}", f"+words={words_file}", f"+out={out}"], "adder replay")
+    if not finished:
+        raise MeasurementError(f"the adder replay failed: {output.strip()[-400:]}")
 
     lines = out.read_text().splitlines()
     if not lines or lines[-1] != "done" or len(lines) != len(corrections) + 1:
