@@ -117,7 +117,7 @@ A calibration request during a conversion is held until that conversion ends and
 5 Electrical characteristics
 ----------------------------
 
-Every figure below, unless a table names another run, comes from one CI run of .ci/run on a clean clone of 9292743 (the same figures as the run of 9042618), in which `signoff run` ended SIGNOFF PASS on eight of the nine configurations in signoff/ and SIGNOFF OPEN on numeral_sar, whose one miss (draws_dnl_p1, section 5.2) is listed in signoff/pending. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), with VREF at 1.2 V. Mismatch samples use fixed seeds. A figure's view is the whole converter on transistors (the extracted array, the other leaves as schematics, and the controller's RTL under d_cosim), the real-number model, an extracted leaf, or the logic.
+Every figure below, unless a table names another run, comes from one CI run of .ci/run on a clean clone of 6b5f707 (the same figures as the runs of 9292743 and 9042618), in which `signoff run` ended SIGNOFF PASS on eight of the nine configurations in signoff/ and SIGNOFF OPEN on numeral_sar, whose one miss (draws_dnl_p1, section 5.2) is listed in signoff/pending. The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 125 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), with VREF at 1.2 V. Mismatch samples use fixed seeds. A figure's view is the whole converter on transistors (the extracted array, the other leaves as schematics, and the controller's RTL under d_cosim), the real-number model, an extracted leaf, or the logic.
 
 5.1 Converter on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

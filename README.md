@@ -89,10 +89,10 @@ The project's own rows are listed below.
 | bias_startup (bias) | at most 10 us | 0.95 to 1.11 us | start-up deck at each corner, extracted bias |
 | restore_time (top_switches) | at most 25 ns | 4.3 to 12.9 ns (ss_cold) | restore bench at each corner, extracted switches |
 
-All figures are from one CI run of this tree (9292743, whose later commits change only documents) on a clean clone in a folder with capitals, with an empty HOME, in which eight configurations ended SIGNOFF PASS and numeral_sar ended SIGNOFF OPEN with its one miss, draws_dnl_p1, listed in signoff/pending. The five planted faults (tests/faults/) were caught: the bias start-up gate by bias_startup, CB drawn 10% small by the model's SNDR, measurement B left unswapped by the logic bench, a shared met2 track in the array by LVS, and the sampler's deep n-well left out by LVS; pytest 119 passed. An earlier clean-clone run (16990c2) with the six newly drawn leaves extracted in both converter configurations and CIN of 63 units missed code_error and skewed_code_error at ss_hot, where the code of the 1.19 V level clipped at 1023 (datasheet section 5.5, doc/failures.rst F58). The block benches were also run at the crossings of the supply and temperature ranges on the drawn leaves, outside CI (doc/crossings.rst). The figures outside the rows that stay open are listed in signoff/pending with their reasons.
+All figures are from one CI run of this tree (6b5f707, whose later commits change only documents; its figures equal those of the runs of 9292743 and 9042618) on a clean clone in a folder with capitals, with an empty HOME, in which eight configurations ended SIGNOFF PASS and numeral_sar ended SIGNOFF OPEN with its one miss, draws_dnl_p1, listed in signoff/pending. The five planted faults (tests/faults/) were caught: the bias start-up gate by bias_startup, CB drawn 10% small by the model's SNDR, measurement B left unswapped by the logic bench, a shared met2 track in the array by LVS, and the sampler's deep n-well left out by LVS; pytest 119 passed. An earlier clean-clone run (16990c2) with the six newly drawn leaves extracted in both converter configurations and CIN of 63 units missed code_error and skewed_code_error at ss_hot, where the code of the 1.19 V level clipped at 1023 (datasheet section 5.5, doc/failures.rst F58). The block benches were also run at the crossings of the supply and temperature ranges on the drawn leaves, outside CI (doc/crossings.rst). The figures outside the rows that stay open are listed in signoff/pending with their reasons.
 
 
-CI is planned by processor time, because a later machine may have two cores and 120 minutes. .ci/run prints its wall and processor time (user and system, of every process it waited for) as its last line. The converter bench's largest time step is 5 ns. With `tran 0.5n` ngspice capped every step at 0.5 ns, since it takes the smaller of TSTEP and a fiftieth of the span as its largest step. One converter run at tt, run alone through `signoff sim` with its plate weight run, took 1,124 s of processor time with the 0.5 ns step and 570 s with 5 ns. At tt the 5 ns run gave the same eight codes, the same seven stored words and the same C6 balance (+0.217 LSB) as the 0.5 ns run and as `make balance BALANCE_CORNER=tt` (reltol 1e-5, 1,085 s). At ff_hot the 5 ns run and `make balance` (reltol 1e-5) gave the same codes and stored words, and C6's balance differed by 0.002 LSB (-0.292 against -0.294 LSB, against -0.270 LSB from the plate weights). On the tree as it stands (CIN of 61 units, levels from 0 to 1.2 V), the CI run's 5 ns converter runs and `make balance` at reltol 1e-5 gave the same eight codes and seven stored words at tt and at ff_hot, with C6's balance at +0.212 against +0.213 LSB at tt and +0.198 LSB in both at ff_hot (the 1e-5 runs took 598 and 581 s of processor time after CI). Longer steps were tried once at tt on the tree with every leaf but the latch drawn: 10 ns left C6's search balance 0.143 LSB from the plate weights and changed its stored word, and 20 ns matched 5 ns but saved only 6% of the time (867 s against 925 s of processor time), so 5 ns stays. The whole of .ci/run on the clean clone of 9292743, with a copy of the shared folder beside it and an empty HOME, took 1,224 s of wall time and 6,831 s (114 minutes) of processor time on 8 logical cores (6,714 s user and 116 s system), so halved it is 57 minutes, within the aim of 100 minutes and the 120 minutes that CI has on a two-core machine. The run of 9042618 before it gave the same figures in 1,233 s and 6,912 s. Each of the eleven converter runs spent 290 to 351 s of processor time in ngspice there. The machine of that run was faster than the one of the earlier runs: the clean clone of 2a1bcd3 took 3,028 s and 16,330 s (272 minutes) there, with each converter run near 920 s, and the run of 16990c2, with the leaves extracted in the converter configurations, took 3,428 s and 19,819 s. No other saving was taken: the rest would drop corners, samples or simulated cycles.
+CI is planned by processor time, because a later machine may have two cores and 120 minutes. .ci/run prints its wall and processor time (user and system, of every process it waited for) as its last line. The converter bench's largest time step is 5 ns. With `tran 0.5n` ngspice capped every step at 0.5 ns, since it takes the smaller of TSTEP and a fiftieth of the span as its largest step. One converter run at tt, run alone through `signoff sim` with its plate weight run, took 1,124 s of processor time with the 0.5 ns step and 570 s with 5 ns. At tt the 5 ns run gave the same eight codes, the same seven stored words and the same C6 balance (+0.217 LSB) as the 0.5 ns run and as `make balance BALANCE_CORNER=tt` (reltol 1e-5, 1,085 s). At ff_hot the 5 ns run and `make balance` (reltol 1e-5) gave the same codes and stored words, and C6's balance differed by 0.002 LSB (-0.292 against -0.294 LSB, against -0.270 LSB from the plate weights). On the tree as it stands (CIN of 61 units, levels from 0 to 1.2 V), the CI run's 5 ns converter runs and `make balance` at reltol 1e-5 gave the same eight codes and seven stored words at tt and at ff_hot, with C6's balance at +0.212 against +0.213 LSB at tt and +0.198 LSB in both at ff_hot (the 1e-5 runs took 598 and 581 s of processor time after CI). Longer steps were tried once at tt on the tree with every leaf but the latch drawn: 10 ns left C6's search balance 0.143 LSB from the plate weights and changed its stored word, and 20 ns matched 5 ns but saved only 6% of the time (867 s against 925 s of processor time), so 5 ns stays. The whole of .ci/run on the clean clone of 6b5f707, with a copy of the shared folder beside it and an empty HOME, took 1,231 s of wall time and 6,849 s (114 minutes) of processor time on 8 logical cores (6,735 s user and 113 s system), so halved it is 57 minutes, within the aim of 100 minutes and the 120 minutes that CI has on a two-core machine. The runs of 9292743 and 9042618 before it gave the same figures in 1,224 s and 6,831 s, and 1,233 s and 6,912 s. Each of the eleven converter runs spent 290 to 351 s of processor time in ngspice there. The machine of that run was faster than the one of the earlier runs: the clean clone of 2a1bcd3 took 3,028 s and 16,330 s (272 minutes) there, with each converter run near 920 s, and the run of 16990c2, with the leaves extracted in the converter configurations, took 3,428 s and 19,819 s. No other saving was taken: the rest would drop corners, samples or simulated cycles.
 
 ## 4 Commands
 
